@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Measurements on the waveforms that the whole-circuit decks write."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# rail networks of the specification: L in series with R, C = 1.69 nF on the die
+RAIL_C = 1.69e-9
+RAIL_L = {1: 1.5e-9, 0: 9e-9}
+
+
+class MeasureError(Exception):
+    """A waveform is missing, garbled or does not allow the measurement."""
+
+
+def resonance(band):
+    if band not in RAIL_L:
+        raise MeasureError(f"band must be 0 or 1, not {band!r}")
+    return 1.0 / (2.0 * math.pi * math.sqrt(RAIL_L[band] * RAIL_C))
+
+
+# waveform files
+
+def read_waves(path, names):
+    """Read a table written by ngspice's wrdata (wr_singlescale, wr_vecnames)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform file {path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"waveform file {path} is empty")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric: {line.strip()[:60]}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    waves = {"time": time}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no vector {name} (has {', '.join(header[1:])})")
+        waves[name] = data[:, header.index(name)]
+    return waves
+
+
+def window(time, values, start, stop):
+    """Samples between start and stop, with both ends interpolated in."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return t, v
+
+
+def peak_to_peak(time, values, start, stop):
+    _, v = window(time, values, start, stop)
+    return float(v.max() - v.min())
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def local_minimum(time, values, centre, half_width):
+    """Time of the lowest point within half_width of centre, refined by a parabola."""
+    t, v = window(time, values, centre - half_width, centre + half_width)
+    k = int(np.argmin(v))
+    if 0 < k < len(v) - 1:
+        (ta, tb, tc), (va, vb, vc) = t[k - 1:k + 2], v[k - 1:k + 2]
+        denominator = (tb - ta) * (vb - vc) - (tb - tc) * (vb - va)
+        if denominator != 0:
+            shift = 0.5 * ((tb - ta) ** 2 * (vb - vc) - (tb - tc) ** 2 * (vb - va)) / denominator
+            if ta <= tb - shift <= tc:
+                return float(tb - shift)
+    return float(t[k])
+
+
+def fundamental_trough(time, values, frequency, centre):
+    """Trough nearest centre of the sine at frequency fitted over one period around centre."""
+    period = 1.0 / frequency
+    t, v = window(time, values, centre - period / 2, centre + period / 2)
+    grid = np.linspace(t[0], t[-1], 200)
+    sample = np.interp(grid, t, v)
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack((np.cos(omega * grid), np.sin(omega * grid), np.ones_like(grid)))
+    (a, b, _), *_ = np.linalg.lstsq(basis, sample, rcond=None)
+    if math.hypot(a, b) == 0:
+        raise MeasureError("no ring to fit near %.4g s" % centre)
+    # a cos + b sin = A cos(omega t - phi) is lowest where omega t - phi = pi (mod 2 pi)
+    phi = math.atan2(b, a)
+    first = (phi + math.pi) / omega
+    k = round((centre - first) / period)
+    return first + k * period
+
+
+def gate_times(time, gate_n, gate_p, supply):
+    """Times at which both joining-switch gates have reached 90 % of their swing."""
+    rise = crossings(time, gate_n, 0.9 * supply, rising=True)
+    fall = crossings(time, gate_p, 0.1 * supply, rising=False)
+    times = []
+    for t_rise in rise:
+        later = fall[np.abs(fall - t_rise) < 2e-9]
+        times.append(max(t_rise, later.max()) if len(later) else t_rise)
+    return np.array(times)
+
+
+def edges(time, gate, supply, start, stop):
+    """Rising edges of a switch gate through half its swing between start and stop."""
+    found = crossings(time, gate, 0.5 * supply, rising=True)
+    return found[(found >= start) & (found <= stop)]
+
+
+# figures of each bench
+
+def suppression(waves, frequency, cycles=10):
+    """Held-passive over switched peak-to-peak, in dB, over the last cycles of the run."""
+    time = waves["time"]
+    period = 1.0 / frequency
+    stop = time[-1]
+    start = stop - cycles * period
+    switched = peak_to_peak(time, waves["v(rail)"], start, stop)
+    passive = peak_to_peak(time, waves["v(twin)"], start, stop)
+    if switched <= 0 or passive <= 0:
+        raise MeasureError("a rail is flat over the window")
+    figures = {
+        "supp_db": 20 * math.log10(passive / switched),
+        "pp_switched_mv": 1e3 * switched,
+        "pp_passive_mv": 1e3 * passive,
+    }
+    if "v(plain)" in waves:
+        plain = peak_to_peak(time, waves["v(plain)"], start, stop)
+        figures["supp_plain_db"] = 20 * math.log10(plain / switched)
+        figures["pp_plain_mv"] = 1e3 * plain
+    # envelope drift: later half of the window against the earlier half
+    middle = start + (cycles // 2) * period
+    early = peak_to_peak(time, waves["v(rail)"], start, middle)
+    late = peak_to_peak(time, waves["v(rail)"], middle, stop)
+    figures["envelope_change_pct"] = 100 * (late - early) / early
+    return figures
+
+
+def trough_errors(waves, frequency, enable_time, settled_cycles=10):
+    """Gate time less trough: the first firing against the twin, settled ones against the fit."""
+    time = waves["time"]
+    period = 1.0 / frequency
+    supply = float(np.mean(waves["v(rail)"]))
+    gates = gate_times(time, waves["sn"], waves["sp"], supply)
+    gates = gates[gates > enable_time]
+    if len(gates) == 0:
+        raise MeasureError("the joining switch never fired after enable")
+    first = gates[0]
+    errors = [("first", first, first - local_minimum(time, waves["v(twin)"], first, period / 2))]
+    settled_start = time[-1] - settled_cycles * period
+    for gate in gates[1:]:
+        if settled_start + period / 2 <= gate <= time[-1] - period / 2:
+            trough = fundamental_trough(time, waves["v(rail)"], frequency, gate)
+            errors.append(("settled", gate, gate - trough))
+    if len(errors) == 1:
+        raise MeasureError("no firing in the settled window")
+    return errors
+
+
+def false_trigger(waves, frequency, start, duration, ring_limit=5e-3):
+    """Joining-switch edges during the gigahertz sine, with the twin's resonant ring checked."""
+    time = waves["time"]
+    supply = float(np.mean(waves["v(rail)"]))
+    stop = start + duration
+    # average over exactly one period of the 1 GHz sine, leaving the resonant part
+    t, twin = window(time, waves["v(twin)"], start, stop)
+    grid = np.arange(t[0], t[-1], 10e-12)
+    smooth = np.interp(grid, t, twin)
+    taps = int(round(1e-9 / 10e-12))
+    smooth = np.convolve(smooth, np.ones(taps) / taps, mode="valid")
+    ring = 0.5 * float(smooth.max() - smooth.min())
+    if ring >= ring_limit:
+        raise MeasureError(f"the twin rings {1e3 * ring:.1f} mV at resonance, at or over {1e3 * ring_limit:.0f} mV, so the sine's start is not clean")
+    fires = len(edges(time, waves["sn"], supply, start, stop))
+    burst = len(edges(time, waves["sn"], supply, stop, time[-1]))
+    if burst == 0:
+        raise MeasureError("the band-centre burst after the sine never fired, so the damper was not live")
+    return {"fires": fires, "twin_ring_mv": 1e3 * ring, "burst_fires": burst}
+
+
+def step_response(waves, frequency, step_time):
+    """Second-cycle ringing against the twin, and firings 15 to 25 cycles after the step."""
+    time = waves["time"]
+    period = 1.0 / frequency
+    supply = float(np.mean(waves["v(rail)"]))
+    start, stop = step_time + period, step_time + 2 * period
+    switched = peak_to_peak(time, waves["v(rail)"], start, stop)
+    passive = peak_to_peak(time, waves["v(twin)"], start, stop)
+    late = edges(time, waves["sn"], supply, step_time + 15 * period, step_time + 25 * period)
+    return {"ring2_db": 20 * math.log10(passive / switched), "late_fires": len(late)}
+
+
+def settle_time(time, values, after, tolerance=0.01):
+    """Last time after 'after' at which values lie outside tolerance of their final value."""
+    final = values[-1]
+    outside = np.abs(values - final) > tolerance * abs(final)
+    outside &= time >= after
+    if not np.any(outside):
+        return after
+    last = np.nonzero(outside)[0][-1]
+    settled = float(time[min(last + 1, len(time) - 1)])
+    # a node must then hold still for the last tenth of the run at least
+    if settled > time[-1] - 0.1 * (time[-1] - after):
+        raise MeasureError("a node never settles within the run")
+    return settled
+
+
+def startup(waves, ramp_end, nodes):
+    """Time from the end of the supply ramp until every node is settled and no switch moves."""
+    time = waves["time"]
+    supply = float(waves["v(rail)"][-1])
+    ready = max(settle_time(time, waves[node], ramp_end) for node in nodes)
+    fires = edges(time, waves["sn"], supply, ramp_end, time[-1])
+    if len(fires):
+        ready = max(ready, float(fires[-1]))
+    return {"ready_ns": 1e9 * (ready - ramp_end), "startup_fires": len(fires)}
+
+
+# command line, run as a post script in the bench's folder
+
+def band_of(waves):
+    supply = float(np.mean(waves["v(rail)"]))
+    return int(float(np.mean(waves["v(band)"])) > supply / 2)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["suppression", "trough", "false_trigger", "step", "startup"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    print(f"measuring {args.bench} in {folder}", file=sys.stderr)
+    try:
+        figures = measure(args.bench, folder)
+    except MeasureError as error:
+        print(f"measure: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def measure(bench, folder):
+    """The figures of one bench as (name, value) pairs, in print order."""
+    marks = read_marks(folder / f"{bench}.marks")
+    if bench == "suppression":
+        waves = read_waves(folder / "suppression.txt", ["v(rail)", "v(twin)", "v(plain)", "v(band)"])
+        return list(suppression(waves, resonance(band_of(waves))).items())
+    if bench == "trough":
+        waves = read_waves(folder / "trough.txt", ["v(rail)", "v(twin)", "sn", "sp", "v(band)"])
+        errors = trough_errors(waves, resonance(band_of(waves)), marks["enable"])
+        pairs = [("error_ns", 1e9 * error) for _, _, error in errors]
+        pairs.append(("error_first_ns", 1e9 * errors[0][2]))
+        pairs.append(("error_worst_ns", 1e9 * max((e for _, _, e in errors), key=abs)))
+        pairs.append(("firings_settled", len(errors) - 1))
+        return pairs
+    if bench == "false_trigger":
+        waves = read_waves(folder / "false_trigger.txt", ["v(rail)", "v(twin)", "sn", "v(band)"])
+        figures = false_trigger(waves, resonance(band_of(waves)), marks["sine_start"], marks["sine_length"])
+        return list(figures.items())
+    if bench == "step":
+        waves = read_waves(folder / "step.txt", ["v(rail)", "v(twin)", "sn", "v(band)"])
+        return list(step_response(waves, resonance(band_of(waves)), marks["step"]).items())
+    nodes = ["vbn", "vbp", "vquiet", "ioff"]
+    waves = read_waves(folder / "startup.txt", ["v(rail)", "sn"] + nodes)
+    return list(startup(waves, marks["ramp_end"], nodes).items())
+
+
+def read_marks(path):
+    """Event times that a deck states for its measurement, one 'name value' a line."""
+    if not path.is_file():
+        raise MeasureError(f"marks file {path} is missing")
+    marks = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            name, value = fields
+            marks[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not 'name value': {line.strip()[:60]}") from None
+    return marks
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+* operating settings shared by the whole-circuit benches
+* band 1: 1.5 nH, 100 MHz, 32 mA, en = 011. band 0: 9 nH, 40.8 MHz, 5.3 mA, en = 001.
+.param band=1
+.param l_pkg = {band > 0.5 ? 1.5n : 9n}
+.param f0 = {1/(2*pi*sqrt(l_pkg*1.69n))}
+.param period = {1/f0}
+.param i_ring = {band > 0.5 ? 32m : 5.3m}
+.param en_code = {band > 0.5 ? 3 : 1}
+
+* trim code that the trim procedure selects for this process corner, read from
+* the kit's oxide-thickness corner parameter (ss thick, ff thin)
+.include trim_code.inc
+.param trim_offset = 0
+.param trim_code = {trim_offset + (sw_tox_lv_corner > 4.22e-9 ? trim_code_ss : (sw_tox_lv_corner < 4.07e-9 ? trim_code_ff : trim_code_tt))}
+
+* logic levels of the codes
+.param en0_v = {vdd*(en_code - 2*floor(en_code/2))}
+.param en1_v = {vdd*(floor(en_code/2) - 2*floor(en_code/4))}
+.param en2_v = {vdd*floor(en_code/4)}
+.param trim0_v = {vdd*(trim_code - 2*floor(trim_code/2))}
+.param trim1_v = {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+.param trim2_v = {vdd*floor(trim_code/4)}
+.param band_v = {vdd*band}

@@ -8,7 +8,7 @@ caulkrail false triggers on a 1 GHz rail sine
 .include rail.sp
 .include settings.sp
 * 60 mV peak on 1.69 nF at 1 GHz takes 0.637 A peak
-.param i_sine = {60m*2*pi*1g*1.69n}
+.param i_sine = {0.06*2*3.14159265*1e9*1.69e-9}
 .param t_sine = 30n
 .param t_length = 200n
 .param t_burst = {t_sine + t_length + 10n}

@@ -1,10 +1,10 @@
 * operating settings shared by the whole-circuit benches
 * band 1: 1.5 nH, 100 MHz, 32 mA, en = 011. band 0: 9 nH, 40.8 MHz, 5.3 mA, en = 001.
 .param band=1
-.param l_pkg = {band > 0.5 ? 1.5n : 9n}
-.param f0 = {1/(2*pi*sqrt(l_pkg*1.69n))}
+.param l_pkg = {band > 0.5 ? 1.5e-9 : 9e-9}
+.param f0 = {1/(2*3.14159265*sqrt(l_pkg*1.69e-9))}
 .param period = {1/f0}
-.param i_ring = {band > 0.5 ? 32m : 5.3m}
+.param i_ring = {band > 0.5 ? 0.032 : 0.0053}
 .param en_code = {band > 0.5 ? 3 : 1}
 
 * trim code that the trim procedure selects for this process corner, read from

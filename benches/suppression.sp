@@ -28,11 +28,10 @@ Xswitched supply rail supply band en0 en1 en2 trim0 trim1 trim2 fire damped_rail
 Xtwin supply twin supply band off off off trim0 trim1 trim2 fire_twin damped_rail l_pkg={l_pkg}
 Xplain supply plain plain_rail l_pkg={l_pkg}
 
-* check of the deck itself: fire held low on both networks reads 0 dB
-.if (fire_off == 1)
-Rforce fire 0 1
-Rforce_twin fire_twin 0 1
-.endif
+* check of the deck itself: with fire_off = 1, fire is held low on both
+* networks and the deck must read 0 dB; otherwise these are 1 Tohm leaks
+Rforce fire 0 {fire_off > 0.5 ? 1 : 1e12}
+Rforce_twin fire_twin 0 {fire_off > 0.5 ? 1 : 1e12}
 
 * resonant load at the passive resonance
 Iload rail 0 sin(0 {i_ring} {f0} {t_load})

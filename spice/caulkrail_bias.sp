@@ -18,6 +18,9 @@ XRvbp xhead vbp vss sky130_fd_pr__res_high_po_0p35 l=3.5
 XMoff ioff ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold caps on the delay-line gates against switching kick-back
-XCvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt, because a regular pfet sits near V_T at ss, -40 C and gives a third of the
+* capacitance there. 2.5 pF or more each, so an edge of the delay line moves vbn or
+* vbp by about 5 mV
+XCvbn vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

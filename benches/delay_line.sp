@@ -1,0 +1,54 @@
+caulkrail delay line, det to fire
+.include ../spice/caulkrail_bias.sp
+.include ../spice/caulkrail_delay.sp
+
+.param band=1
+.param width={band > 0.5 ? 5n : 12n}
+
+* supply, the delay line on its own meter
+Vdd vdd 0 {vdd}
+Vline vdd vline 0
+
+* 10 uA reference with its own output resistance
+Iref vdd ibias 10u
+Rref vdd ibias 10meg
+
+* offset branch parked near mid-rail
+Vtrim ioff 0 0.9
+
+Xbias vdd 0 ibias vbp vbn ioff caulkrail_bias
+
+* band level and det edge from the detector buffer
+Vband bandsource 0 {band*vdd}
+Rband bandsource band 1k
+Vdet detsource 0 PULSE(0 {vdd} 2n 100p 100p {width} 100n)
+Rdet detsource det 200
+
+Xdelay vline 0 band vbp vbn det fire caulkrail_delay
+
+* three driver inputs and wiring
+Cfire fire 0 55f
+
+.save v(det) v(fire) v(band) v(vdd) i(Vline)
+
+.control
+tran 2p 30n
+let half = v(vdd)[0]/2
+meas tran det_rise_s when v(det)=$&half rise=1
+meas tran fire_rise_s when v(fire)=$&half rise=1
+meas tran det_fall_s when v(det)=$&half fall=1
+meas tran fire_fall_s when v(fire)=$&half fall=1
+meas tran low_current_a avg i(Vline) from=0.2n to=1.8n
+let high_start = det_fall_s - 1.7e-9
+let high_stop = det_fall_s - 0.2e-9
+meas tran high_current_a avg i(Vline) from=$&high_start to=$&high_stop
+let delay_rise_ns = (fire_rise_s - det_rise_s)*1e9
+let delay_fall_ns = (fire_fall_s - det_fall_s)*1e9
+let band_state = v(band)[0]/v(vdd)[0]
+let static_current_ua = max(low_current_a, high_current_a)*1e6
+echo "band = $&band_state"
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "static_current_ua = $&static_current_ua"
+.endc
+.end

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""Trimmed and untrimmed switching threshold (V_SW) of the caulkrail detector."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+TARGET_MV = 30.0
+MIDDLE_CODE = 4
+CODES = range(8)
+BAND_CENTRE_HZ = {1: 100e6, 0: 40.8e6}
+BOX = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40.0, 125.0)]
+
+# Band-pass gain |H(f0)| from the array end to the comparator, as det_op
+# reports it at tt in both bands. Only the code arithmetic uses it, and the
+# check run corrects any error in it.
+BANDPASS_GAIN = 0.85
+# Units of the trim array in series at the middle code.
+MIDDLE_UNITS = 4
+
+# Ramp of the rail sine amplitude (mV), widened once if V_SW falls outside it.
+RAMP = (10.0, 50.0)
+RAMP_LOW = (2.0, 22.0)
+RAMP_HIGH = (40.0, 100.0)
+RAMP_CYCLES = 100
+LEAD_CYCLES = 20
+
+DECK = """caulkrail V_SW, one ramped-amplitude transient
+.include {header}
+{nominal}
+.temp {temp}
+.param vdd={vdd}
+.include {netlist}
+
+.param band={band} code={code}
+.param f0={f0} astart={astart}m aend={aend}m
+.param tlead={tlead} tramp={tramp} tstop={tstop}
+.csparam f0={{f0}}
+.csparam tlead={{tlead}}
+.csparam tramp={{tramp}}
+.csparam tstop={{tstop}}
+.csparam astart={{astart}}
+.csparam aend={{aend}}
+.csparam vddv={{vdd}}
+
+* rail sine at band centre, amplitude rising slowly, through the package resistance
+Bsup supply 0 v = {{vdd}} + (time < tlead ? astart*time/tlead : astart + (aend-astart)*min(time-tlead, tramp)/tramp) * sin(6.283185307*f0*time)
+Rpkg supply rail 0.28
+
+* 10 uA reference with its own output resistance
+Iref rail ibias 10u
+Rref rail ibias 10meg
+Xbias rail 0 ibias vbp vbn ioff caulkrail_bias
+
+* static controls through gate-input resistances
+Vband bandin 0 {{band*vdd}}
+Rband bandin band 1k
+Vt0 t0in 0 {{vdd*(code - 2*floor(code/2))}}
+Vt1 t1in 0 {{vdd*(floor(code/2) - 2*floor(code/4))}}
+Vt2 t2in 0 {{vdd*floor(code/4)}}
+Rt0 t0in trim0 1k
+Rt1 t1in trim1 1k
+Rt2 t2in trim2 1k
+
+Xdet rail 0 band trim0 trim1 trim2 ioff det caulkrail_detector
+* delay-line input estimate
+Cload det 0 15f
+
+.control
+save v(det) v(xdet.xcore.node_a) v(xdet.x)
+let tmax = 0.02/f0
+tran $&tmax $&tstop 0 $&tmax
+let array_drop = v(xdet.xcore.node_a)[0] - v(xdet.x)[0]
+echo "array_drop_v = $&array_drop"
+let thr = 0.9*vddv
+meas tran tfire when v(det)=$&thr rise=1
+let trough = (floor(tfire*f0 - 0.75) + 0.75)/f0
+let amp = astart + (aend-astart)*(trough - tlead)/tramp
+let vsw_mv = amp*1e3
+let tfire_ns = tfire*1e9
+let tlead_ns = tlead*1e9
+echo "tfire_ns = $&tfire_ns"
+echo "tlead_ns = $&tlead_ns"
+echo "vsw_mv = $&vsw_mv"
+.endc
+.end
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Bench:
+    def __init__(self, header, netlist, workdir, cycles=RAMP_CYCLES):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.workdir = Path(workdir).resolve()
+        self.cycles = cycles
+        self.count = 0
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(SPICEINIT)
+
+    def run_once(self, band, code, vdd, temp, nominal, ramp):
+        f0 = BAND_CENTRE_HZ[band]
+        self.count += 1
+        name = f"vsw_{self.count:02d}_b{band}_c{code}"
+        text = DECK.format(
+            header=self.header, netlist=self.netlist,
+            nominal=".param MC_MM_SWITCH=0" if nominal else "* mismatch as the header sets it",
+            temp=temp, vdd=vdd, band=band, code=code, f0=f0,
+            astart=ramp[0], aend=ramp[1], tlead=LEAD_CYCLES / f0,
+            tramp=self.cycles / f0, tstop=(LEAD_CYCLES + self.cycles + 2) / f0)
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text(text)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.workdir / f"{name}.log").write_text(log)
+        if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted", log, re.M | re.I):
+            raise SimulationError(f"ngspice failed on {deck}")
+        figures = {}
+        for line in log.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        return figures
+
+    def vsw(self, band, code, vdd, temp, nominal):
+        """Ramp the amplitude; widen the ramp once when V_SW lies outside it."""
+        ramps = [RAMP]
+        for attempt in range(3):
+            ramp = ramps[-1]
+            figures = self.run_once(band, code, vdd, temp, nominal, ramp)
+            if "array_drop_v" not in figures:
+                raise SimulationError("no operating point in the transient")
+            if "vsw_mv" not in figures:
+                # det never gave a full pulse inside this ramp
+                if ramp == RAMP:
+                    ramps.append(RAMP_HIGH)
+                    continue
+                raise SimulationError(f"no full det pulse up to {ramp[1]} mV")
+            early = figures["tfire_ns"] < figures["tlead_ns"] + 1e9 / BAND_CENTRE_HZ[band]
+            if early:
+                if ramp == RAMP:
+                    ramps.append(RAMP_LOW)
+                    continue
+                raise SimulationError(f"det fired before the ramp started at {ramp[0]} mV")
+            mode = "nominal" if nominal else "sample"
+            print(f"  band {band}, code {code}, {vdd} V, {temp:g} C, {mode}: "
+                  f"V_SW {figures['vsw_mv']:.1f} mV", flush=True)
+            return figures["vsw_mv"], figures["array_drop_v"]
+        raise SimulationError("ramp search did not converge")
+
+
+def choose_code(bench):
+    """Code nearest the target at 27 C and 1.8 V on the nominal circuit."""
+    print("trim: middle code, 27 C, 1.8 V, mismatch off", flush=True)
+    middle, drop = bench.vsw(1, MIDDLE_CODE, 1.8, 27.0, nominal=True)
+    # V_SW moves by I_off*R_unit/|H| per code; the drop across the array gives I_off*R_unit
+    step = drop / MIDDLE_UNITS / BANDPASS_GAIN * 1e3
+    code = MIDDLE_CODE + round((TARGET_MV - middle) / step)
+    code = min(max(code, CODES[0]), CODES[-1])
+    print(f"trim: {middle:.1f} mV at code {MIDDLE_CODE}, {step:.2f} mV a step, code {code}", flush=True)
+    measured = {MIDDLE_CODE: middle}
+    if code not in measured:
+        measured[code], _ = bench.vsw(1, code, 1.8, 27.0, nominal=True)
+    # the check gives the step as measured; move one step when the neighbour is nearer
+    if code != MIDDLE_CODE:
+        step = (middle - measured[code]) / (MIDDLE_CODE - code)
+    error = measured[code] - TARGET_MV
+    if abs(error) > abs(step) / 2:
+        neighbour = code - 1 if error > 0 else code + 1
+        if neighbour in CODES:
+            if neighbour not in measured:
+                measured[neighbour], _ = bench.vsw(1, neighbour, 1.8, 27.0, nominal=True)
+            if abs(measured[neighbour] - TARGET_MV) < abs(error):
+                code = neighbour
+    print(f"trim: code {code} gives {measured[code]:.1f} mV", flush=True)
+    return code, measured
+
+
+def signoff_run(bench, temp_nominal=27.0, vdd_nominal=1.8):
+    code, _ = choose_code(bench)
+    print("untrimmed: middle code, 27 C, 1.8 V, high band, own sample", flush=True)
+    untrimmed, _ = bench.vsw(1, MIDDLE_CODE, vdd_nominal, temp_nominal, nominal=False)
+    print(f"trimmed: code {code} over supply, temperature and both bands", flush=True)
+    values = []
+    for band in (1, 0):
+        for vdd, temp in BOX:
+            value, _ = bench.vsw(band, code, vdd, temp, nominal=False)
+            values.append(value)
+    return {
+        "trimmed_max_mv": max(values),
+        "trimmed_min_mv": min(values),
+        "untrimmed_mv": untrimmed,
+        "code": code,
+    }
+
+
+def standalone_files(corner, seed, mismatch, workdir):
+    from runner import header
+    text, _ = header(corner, seed=seed)
+    if mismatch:
+        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    workdir.mkdir(parents=True, exist_ok=True)
+    header_path = workdir / "header.spice"
+    header_path.write_text(text)
+    netlist_path = workdir / "cells.spice"
+    netlist_path.write_text((ROOT / "spice" / "caulkrail_detector.sp").read_text()
+                            + (ROOT / "spice" / "caulkrail_bias.sp").read_text())
+    return header_path, netlist_path
+
+
+def write_table(codes):
+    lines = [
+        "* caulkrail trim codes, one per process corner",
+        "* Generated by python3 benches/vsw.py --table; do not edit by hand.",
+        "* Each code is the one the trim procedure selects at 27 C and 1.8 V",
+        "* with mismatch off, from the middle-code V_SW and one check run.",
+    ]
+    lines += [f".param trim_code_{process} = {code}" for process, code in codes.items()]
+    (ROOT / "benches" / "trim_code.inc").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside sign-off at this corner (tt, ss_hot, ss_cold, ff_cold)")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch", action="store_true", help="draw a mismatch sample (standalone)")
+    parser.add_argument("--table", action="store_true", help="write benches/trim_code.inc")
+    parser.add_argument("--cycles", type=int, default=RAMP_CYCLES, help="ramp length in cycles")
+    args = parser.parse_args()
+
+    try:
+        if args.table:
+            codes = {}
+            for corner, process in (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff")):
+                workdir = ROOT / "build" / "run" / "vsw" / f"table_{process}"
+                header, netlist = standalone_files(corner, args.seed, False, workdir)
+                print(f"table: process {process} (models of corner {corner})", flush=True)
+                codes[process], _ = choose_code(Bench(header, netlist, workdir, args.cycles))
+            write_table(codes)
+            for process, code in codes.items():
+                print(f"trim_code_{process} = {code}")
+            return
+
+        if args.corner:
+            tag = args.corner + (f"_seed{args.seed}" if args.mismatch else "")
+            workdir = ROOT / "build" / "run" / "vsw" / tag
+            header, netlist = standalone_files(args.corner, args.seed, args.mismatch, workdir)
+        else:
+            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                       if not os.environ.get(name)]
+            if missing:
+                sys.exit(f"vsw: {', '.join(missing)} not set; use --corner to run outside sign-off")
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            workdir = Path(os.environ["SIGNOFF_DIR"])
+        print(f"vsw: header {header}, work in {workdir}", flush=True)
+        figures = signoff_run(Bench(header, netlist, workdir, args.cycles))
+    except SimulationError as error:
+        sys.exit(f"vsw: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.2f}")
+
+
+if __name__ == "__main__":
+    main()

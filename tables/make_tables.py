@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+"""Sizing tables for caulkrail: gm/ID, starved-inverter delay, joining-gate conductance."""
+
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "benches"))
+import runner  # noqa: E402
+
+OUT = ROOT / "build" / "tables"
+WORK = OUT / "work"
+SPICE = ROOT / "spice"
+
+GM_ID_STEPS = [5, 8, 10, 12, 15, 18, 20]
+LENGTHS = [0.15, 0.35, 0.5, 1, 2]
+DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]
+MINIMUM_LENGTH = {"pfet_01v8_lvt": 0.35}
+TABLE_WIDTH = 5.0
+SWEEP_STEP = 0.01
+
+STAGE_RATIOS = [2, 4, 8, 15, 25, 40]
+STAGE_LOADS_FF = [10, 30, 100, 300, 1000]
+REFERENCE_UA = 10.0
+DELAY_LINE_RATIO = 15
+
+GATE_WIDTH = 10.0
+GATE_STEP = 0.05
+GATE_DELTA = 1e-3
+
+BAND_CAP_SIDES = [6, 8, 9.7, 11, 12.5]
+
+
+def vdd_of(corner):
+    return runner.CORNERS[corner]["vdd"]
+
+
+def junctions(width):
+    return f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+
+
+def simulate(name, corner, text):
+    """Write one deck under build/tables/work and run it through the bench runner."""
+    folder = WORK / f"{name}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    return folder, runner.run(deck, corner, folder, quiet=True)
+
+
+def read_columns(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not path.is_file():
+        sys.exit(f"tables: ngspice wrote no {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[1] != len(names) or len(rows) < 2:
+        sys.exit(f"tables: {path} is garbled")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def write_csv(path, header, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+    print(f"tables: wrote {path.relative_to(ROOT)} ({len(rows)} rows)")
+
+
+def fmt(value, digits=3):
+    return "" if value is None or not math.isfinite(value) else f"{value:.{digits}g}"
+
+
+# gm/ID
+
+def gm_id_deck(corner):
+    vdd = vdd_of(corner)
+    lines = ["gm/ID sweep", f"Vdd vdd 0 {vdd}", "Vsweep gn 0 0", f"Vdrain dn 0 {vdd / 2}",
+             f"Vdrainp dp 0 {vdd / 2}", "Egp gp vdd gn 0 -1"]
+    probes = []
+    for device in DEVICES:
+        for length in LENGTHS:
+            if length < MINIMUM_LENGTH.get(device, 0):
+                continue
+            index = len(probes) + 1
+            model = f"sky130_fd_pr__{device}"
+            if device.startswith("n"):
+                pins = "dn gn 0 0"
+            else:
+                pins = "dp gp vdd vdd"
+            lines.append(f"XM{index} {pins} {model} w={TABLE_WIDTH} l={length} {junctions(TABLE_WIDTH)}")
+            probes.append((index, device, length, f"@m.xm{index}.m{model}"))
+    lines.append(".save " + " ".join(f"{p}[id] {p}[gm] {p}[cgg]" for _, _, _, p in probes))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc Vsweep 0 {vdd} {SWEEP_STEP}"]
+    names = []
+    for index, _, _, probe in probes:
+        for quantity in ("id", "gm", "cgg"):
+            lines.append(f"let {quantity}_{index} = abs({probe}[{quantity}])")
+            names.append(f"{quantity}_{index}")
+    lines += [f"wrdata gm_id.txt {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def at_gm_id(vgs, gm_id, values, target):
+    """Interpolate values where gm/ID first reaches a target, walking down from strong inversion.
+
+    Stop at the first gm/ID peak, because short regular devices leak near V_GS = 0 and rise
+    again to a false second peak there.
+    """
+    if gm_id[-1] > target:
+        return None
+    highest = gm_id[-1]
+    for k in range(len(vgs) - 1, 0, -1):
+        highest = max(highest, gm_id[k])
+        if gm_id[k - 1] < 0.98 * highest:
+            return None
+        if gm_id[k - 1] >= target:
+            share = (target - gm_id[k]) / (gm_id[k - 1] - gm_id[k])
+            return float(values[k] + share * (values[k - 1] - values[k]))
+    return None
+
+
+def gm_id_tables(corners):
+    sweep_rows, step_rows, summary = [], [], {}
+    for corner in corners:
+        print(f"tables: gm/ID sweep at {corner}")
+        text, probes = gm_id_deck(corner)
+        folder, _ = simulate("gm_id", corner, text)
+        data = read_columns(folder / "gm_id.txt")
+        vgs = data["v-sweep"]
+        for index, device, length, _ in probes:
+            current = data[f"id_{index}"]
+            gm = data[f"gm_{index}"]
+            cgg = data[f"cgg_{index}"]
+            if not np.all(np.isfinite(current)) or current.max() <= 0:
+                sys.exit(f"tables: no drain current for {device} L={length} at {corner}")
+            gm_id = gm / current
+            density = current / TABLE_WIDTH * 1e6
+            ft = gm / (2 * math.pi * cgg) / 1e9
+            for k in range(len(vgs)):
+                sweep_rows.append([corner, device, length, TABLE_WIDTH, f"{vgs[k]:.3f}", f"{current[k] * 1e6:.5g}",
+                                   f"{density[k]:.5g}", f"{gm_id[k]:.4g}", f"{ft[k]:.4g}"])
+            for target in GM_ID_STEPS:
+                found = [at_gm_id(vgs, gm_id, series, target) for series in (vgs, density, ft)]
+                step_rows.append([corner, device, length, target] + [fmt(x, 4) for x in found])
+                summary[(corner, device, length, target)] = found
+    write_csv(OUT / "gm_id_sweep.csv",
+              ["corner", "device", "l_um", "w_um", "vgs_v", "id_ua", "id_per_w_ua_um", "gm_id_per_v", "ft_ghz"],
+              sweep_rows)
+    write_csv(OUT / "gm_id_steps.csv",
+              ["corner", "device", "l_um", "gm_id_per_v", "vgs_v", "id_per_w_ua_um", "ft_ghz"], step_rows)
+    return summary
+
+
+# starved inverter
+
+def stage_devices():
+    """Take the first stage of the delay line, so the table follows its sizes."""
+    text = (SPICE / "caulkrail_delay.sp").read_text()
+    found = {}
+    for name in ("XMh1", "XMp1", "XMn1", "XMf1"):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+)\s+(.*)$", text, re.M)
+        if not match:
+            sys.exit(f"tables: no {name} in spice/caulkrail_delay.sp")
+        found[name] = (match.group(1), match.group(2))
+    for name in ("XMh1", "XMf1"):
+        model, params = found[name]
+        if not re.search(r"\bm=\d+", params):
+            sys.exit(f"tables: {name} in spice/caulkrail_delay.sp has no m= copy ratio")
+    return found
+
+
+def stage_deck(corner, ratio, devices):
+    vdd = vdd_of(corner)
+    longest = max(STAGE_LOADS_FF) * 1e-15 * vdd / (ratio * REFERENCE_UA * 1e-6)
+    width = 2e-9 + 3 * longest
+    stop = 1e-9 + 2 * width
+    lines = ["starved inverter delay", f".include {SPICE / 'caulkrail_bias.sp'}", f"Vdd vdd 0 {vdd}",
+             f"Vin source 0 PULSE(0 {vdd} 1n 100p 100p {width:.4g} {2 * width + 1e-9:.4g})",
+             "Rin source stagein 200"]
+    for k, load in enumerate(STAGE_LOADS_FF):
+        lines += [f"Iref{k} vdd ibias{k} {REFERENCE_UA}u", f"Rref{k} vdd ibias{k} 10meg",
+                  f"Vtrim{k} ioff{k} 0 0.9", f"Xbias{k} vdd 0 ibias{k} vbp{k} vbn{k} ioff{k} caulkrail_bias"]
+        pins = {"XMh1": f"h{k} vbp{k} vdd vdd", "XMp1": f"out{k} stagein h{k} vdd",
+                "XMn1": f"out{k} stagein f{k} 0", "XMf1": f"f{k} vbn{k} 0 0"}
+        for name, (model, params) in devices.items():
+            if name in ("XMh1", "XMf1"):
+                params = re.sub(r"\bm=\d+", f"m={ratio}", params)
+            lines.append(f"{name[:-1]}{k} {pins[name]} {model} {params}")
+        lines.append(f"Cload{k} out{k} 0 {load}f")
+    lines.append(".save v(stagein) " + " ".join(f"v(out{k})" for k in range(len(STAGE_LOADS_FF))))
+    lines += [".control", f"tran 1p {stop:.4g} 0 {min(width / 400, 50e-12):.4g}"]
+    half = vdd / 2
+    lines += [f"meas tran in_rise_s when v(stagein)={half} rise=1", f"meas tran in_fall_s when v(stagein)={half} fall=1"]
+    for k in range(len(STAGE_LOADS_FF)):
+        lines += [f"meas tran out_fall_s_{k} when v(out{k})={half} fall=1",
+                  f"meas tran out_rise_s_{k} when v(out{k})={half} rise=1",
+                  f"let fall_ps_{k} = (out_fall_s_{k} - in_rise_s)*1e12",
+                  f"let rise_ps_{k} = (out_rise_s_{k} - in_fall_s)*1e12",
+                  f'echo "stage_fall_ps_{k} = $&fall_ps_{k}"',
+                  f'echo "stage_rise_ps_{k} = $&rise_ps_{k}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_tables(corners):
+    devices = stage_devices()
+    rows, summary = [], {}
+    plan = [("tt", ratio) for ratio in STAGE_RATIOS]
+    plan += [(corner, DELAY_LINE_RATIO) for corner in corners if corner != "tt"]
+    for corner, ratio in plan:
+        print(f"tables: starved stage at {corner}, copy ratio {ratio} ({ratio * REFERENCE_UA:g} uA)")
+        _, figures = simulate(f"stage_ratio{ratio}", corner, stage_deck(corner, ratio, devices))
+        for k, load in enumerate(STAGE_LOADS_FF):
+            try:
+                fall, rise = figures[f"stage_fall_ps_{k}"], figures[f"stage_rise_ps_{k}"]
+            except KeyError:
+                sys.exit(f"tables: stage delay missing at {corner}, ratio {ratio}, load {load} fF")
+            rows.append([corner, ratio, f"{ratio * REFERENCE_UA:g}", load, f"{fall:.4g}", f"{rise:.4g}",
+                         f"{(fall + rise) / 2:.4g}"])
+            summary[(corner, ratio, load)] = (fall, rise)
+    write_csv(OUT / "starved_stage_delay.csv",
+              ["corner", "copy_ratio", "stage_current_ua", "load_ff", "fall_ps", "rise_ps", "mean_ps"], rows)
+    return summary
+
+
+# joining gate
+
+def gate_deck(corner):
+    vdd = vdd_of(corner)
+    width = GATE_WIDTH
+    lines = ["joining gate conductance", f"Vdd vdd 0 {vdd}", "Vcm a 0 0",
+             f"Vgate gate 0 {vdd}", "Vgaten gaten 0 0"]
+    parts = {
+        "tg": [("nfet_01v8_lvt", 0.15, "n"), ("pfet_01v8_lvt", 0.35, "p")],
+        "n": [("nfet_01v8_lvt", 0.15, "n")],
+        "p": [("pfet_01v8_lvt", 0.35, "p")],
+    }
+    for name, devices in parts.items():
+        lines.append(f"Vdelta_{name} b_{name} a {GATE_DELTA}")
+        for device, length, kind in devices:
+            gate, body = ("gate", "0") if kind == "n" else ("gaten", "vdd")
+            lines.append(f"XM{name}{kind} a {gate} b_{name} {body} sky130_fd_pr__{device} w={width} l={length} "
+                         f"{junctions(width)}")
+    lines.append(".save " + " ".join(f"i(Vdelta_{name})" for name in parts))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc Vcm 0 {vdd - GATE_DELTA:.4f} {GATE_STEP}"]
+    for name in parts:
+        lines.append(f"let g_{name} = abs(i(Vdelta_{name}))/{GATE_DELTA}/{width}*1e3")
+    lines += ["wrdata gate.txt " + " ".join(f"g_{name}" for name in parts), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gate_tables(corners):
+    rows, summary = [], {}
+    for corner in corners:
+        print(f"tables: joining gate conductance at {corner}")
+        folder, _ = simulate("joining_gate", corner, gate_deck(corner))
+        data = read_columns(folder / "gate.txt")
+        vcm = data["v-sweep"] + GATE_DELTA / 2
+        for k in range(len(vcm)):
+            rows.append([corner, f"{vcm[k]:.3f}", f"{data['g_tg'][k]:.4g}", f"{data['g_n'][k]:.4g}",
+                         f"{data['g_p'][k]:.4g}"])
+        summary[corner] = (vcm, data["g_tg"], data["g_n"], data["g_p"])
+    write_csv(OUT / "joining_gate_conductance.csv",
+              ["corner", "vcm_v", "tg_ms_per_um", "nfet_ms_per_um", "pfet_ms_per_um"], rows)
+    return summary
+
+
+# band load capacitor
+
+def band_cap_tables():
+    bench = (ROOT / "benches" / "delay_line.sp").read_text()
+    if not re.search(r"^Xdelay .*caulkrail_delay\s*$", bench, re.M):
+        sys.exit("tables: benches/delay_line.sp has no plain Xdelay instance to override")
+    rows, summary = [], {}
+    for side in BAND_CAP_SIDES:
+        print(f"tables: delay line, low band, band load capacitor {side} um square")
+        text = re.sub(r"^(Xdelay .*caulkrail_delay)\s*$", rf"\1 band_cap_side={side}", bench, flags=re.M)
+        text = text.replace("../spice/", f"{SPICE}/")
+        folder = WORK / f"band_cap_{side}_tt"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "deck.sp"
+        deck.write_text(text)
+        figures = runner.run(deck, "tt", folder, params={"band": 0}, quiet=True)
+        try:
+            rise, fall = figures["delay_rise_ns"], figures["delay_fall_ns"]
+        except KeyError:
+            sys.exit(f"tables: delay line gave no delay with a {side} um band capacitor")
+        capacitance = 2.0 * side * side
+        rows.append([side, f"{capacitance:.4g}", f"{rise:.4g}", f"{fall:.4g}"])
+        summary[side] = (capacitance, rise, fall)
+    write_csv(OUT / "band_cap_delay.csv", ["side_um", "mim_nominal_ff", "delay_rise_ns", "delay_fall_ns"], rows)
+    return summary
+
+
+# summary
+
+def write_markdown(gm_id, stage, gate, band_cap, corners):
+    lines = ["# Sizing tables", "",
+             "The tables are simulated with ngspice on the SKY130 models of each corner. "
+             "The CSV files beside this one hold every point.", ""]
+
+    lines += ["## gm/ID at tt", "",
+              f"Each device is {TABLE_WIDTH:g} um wide with V_DS at half the supply. "
+              "A cell gives V_GS in V, I_D/W in uA/um and f_T in GHz (gm over 2 pi C_gg). "
+              "An empty cell means the device does not reach that gm/ID.", ""]
+    for device in DEVICES:
+        lengths = [length for length in LENGTHS if length >= MINIMUM_LENGTH.get(device, 0)]
+        lines += [f"### {device}", "", "| gm/ID (1/V) | " + " | ".join(f"L = {length:g} um" for length in lengths) + " |",
+                  "|---|" + "---|" * len(lengths)]
+        for target in GM_ID_STEPS:
+            cells = []
+            for length in lengths:
+                vgs, density, ft = gm_id[("tt", device, length, target)]
+                cells.append("" if vgs is None else f"{vgs:.3f} / {density:.3g} / {ft:.3g}")
+            lines.append(f"| {target} | " + " | ".join(cells) + " |")
+        lines.append("")
+
+    lines += ["## Starved inverter delay", "",
+              "The stage is the first stage of the delay line, biased by its own copy of the bias block from "
+              f"a {REFERENCE_UA:g} uA reference, with the header and footer copy ratio swept. "
+              "Its input has 100 ps edges. A cell gives the falling and rising output delays in ps, "
+              "from input to output at half the supply.", ""]
+    lines += ["| Copy ratio (current) | " + " | ".join(f"{load:g} fF" for load in STAGE_LOADS_FF) + " |",
+              "|---|" + "---|" * len(STAGE_LOADS_FF)]
+    for ratio in STAGE_RATIOS:
+        cells = [f"{stage[('tt', ratio, load)][0]:.0f} / {stage[('tt', ratio, load)][1]:.0f}"
+                 for load in STAGE_LOADS_FF]
+        lines.append(f"| {ratio} ({ratio * REFERENCE_UA:g} uA) | " + " | ".join(cells) + " |")
+    lines.append("")
+    others = [corner for corner in corners if corner != "tt"]
+    if others:
+        lines += [f"At copy ratio {DELAY_LINE_RATIO}, the one the delay line uses:", "",
+                  "| Corner | " + " | ".join(f"{load:g} fF" for load in STAGE_LOADS_FF) + " |",
+                  "|---|" + "---|" * len(STAGE_LOADS_FF)]
+        for corner in corners:
+            cells = [f"{stage[(corner, DELAY_LINE_RATIO, load)][0]:.0f} / {stage[(corner, DELAY_LINE_RATIO, load)][1]:.0f}"
+                     for load in STAGE_LOADS_FF]
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+        lines.append("")
+
+    lines += ["## Joining gate conductance", "",
+              "An lvt transmission gate (nfet_01v8_lvt L = 0.15 um and pfet_01v8_lvt L = 0.35 um, equal widths) "
+              "with both terminals at the common-mode voltage. Conductance is in mS per um of the width of each "
+              "device.", "",
+              "| Corner | at 0 V | at V_DD/2 | at V_DD | Minimum (at V) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        vcm, tg, _, _ = gate[corner]
+        middle = int(np.argmin(abs(vcm - vdd_of(corner) / 2)))
+        low = int(np.argmin(tg))
+        lines.append(f"| {corner} | {tg[0]:.3f} | {tg[middle]:.3f} | {tg[-1]:.3f} | {tg[low]:.3f} ({vcm[low]:.2f}) |")
+    lines.append("")
+
+    lines += ["## Band load capacitor", "",
+              "Low-band delay of the delay line (benches/delay_line.sp at tt, band = 0) against the side of its "
+              "square band load capacitor (band_cap_side, one MIM capacitor on each stage).", "",
+              "| Side (um) | MIM at 2 fF/um2 (fF) | Rising delay (ns) | Falling delay (ns) |", "|---|---|---|---|"]
+    for side in BAND_CAP_SIDES:
+        capacitance, rise, fall = band_cap[side]
+        lines.append(f"| {side:g} | {capacitance:.0f} | {rise:.3f} | {fall:.3f} |")
+    lines.append("")
+
+    path = OUT / "tables.md"
+    path.write_text("\n".join(lines))
+    print(f"tables: wrote {path.relative_to(ROOT)}")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    corners = ["tt", "ss_cold", "ff_cold"]
+    gm_id = gm_id_tables(corners)
+    stage = stage_tables(corners)
+    gate = gate_tables(corners)
+    band_cap = band_cap_tables()
+    write_markdown(gm_id, stage, gate, band_cap, corners)
+    print("tables: done")
+
+
+if __name__ == "__main__":
+    main()

@@ -33,12 +33,12 @@ Voff off 0 0
 Xswitched supply rail supply band en0 en1 en2 trim0 trim1 trim2 fire damped_rail l_pkg={l_pkg}
 Xtwin supply twin supply band off off off trim0 trim1 trim2 fire_twin damped_rail l_pkg={l_pkg}
 
-* 1 GHz current started at its cosine peak, so it leaves no charge step on the die
-Isine rail 0 sin(0 {i_sine} 1g {t_sine} 0 90)
-Isine_twin twin 0 sin(0 {i_sine} 1g {t_sine} 0 90)
-* an opposite copy from a whole number of periods later ends the sine at its cosine peak
-Isine_end rail 0 sin(0 {-i_sine} 1g {t_sine+t_length} 0 90)
-Isine_end_twin twin 0 sin(0 {-i_sine} 1g {t_sine+t_length} 0 90)
+* 1 GHz current from its cosine peak for a whole number of periods, so it
+* leaves no charge step on the die (a SIN source with a phase holds its
+* starting value as DC before its delay, so the window is written out)
+.param t_sine_end = {t_sine + t_length}
+Bsine rail 0 i = (time >= t_sine && time < t_sine_end) ? i_sine*cos(6.283185307e9*(time - t_sine)) : 0
+Bsine_twin twin 0 i = (time >= t_sine && time < t_sine_end) ? i_sine*cos(6.283185307e9*(time - t_sine)) : 0
 * band-centre burst that must fire afterwards
 Iburst rail 0 sin(0 {i_ring} {f0} {t_burst})
 Iburst_twin twin 0 sin(0 {i_ring} {f0} {t_burst})

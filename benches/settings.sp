@@ -10,8 +10,11 @@
 * trim code that the trim procedure selects for this process corner, read from
 * the kit's oxide-thickness corner parameter (ss thick, ff thin)
 .include trim_code.inc
-.param trim_offset = 0
-.param trim_code = {trim_offset + (sw_tox_lv_corner > 4.22e-9 ? trim_code_ss : (sw_tox_lv_corner < 4.07e-9 ? trim_code_ff : trim_code_tt))}
+.param trim_selected = {sw_tox_lv_corner > 4.22e-9 ? trim_code_ss : (sw_tox_lv_corner < 4.07e-9 ? trim_code_ff : trim_code_tt)}
+
+* a bench may fix the code instead (trim_fixed from 0 to 7)
+.param trim_fixed = -1
+.param trim_code = {trim_fixed >= 0 ? trim_fixed : trim_selected}
 
 * logic levels of the codes
 .param en0_v = {vdd*(en_code - 2*floor(en_code/2))}

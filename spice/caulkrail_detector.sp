@@ -24,10 +24,12 @@ XRq vdd vquiet vss sky130_fd_pr__res_high_po w=4 l=1.2
 XCq vss vquiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=72 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * first low-pass pole, on the rail side of the high-pass
-* 600 ohm against 4.5 k of array and stage input: 1.0 pF for 300 MHz, the band switch adds 1.46 pF for 122 MHz
+* 600 ohm with 0.25 pF puts it near 1 GHz in the high band, where it only
+* trims gigahertz noise, because the chain needs the lag it would add at 100 MHz.
+* The band switch adds 2.03 pF for 116 MHz in the low band
 XR1 vdd filt vss sky130_fd_pr__res_high_po w=2 l=2.46
-XC1 filt vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC1b filt c1low sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
+XC1 filt vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XC1b filt c1low sky130_fd_pr__cap_mim_m3_1 w=31.9 l=31.9
 * 80 ohm at tt, 130 ohm at ss_hot, against 890 ohm of C1b at 122 MHz
 XMc1 c1low bandb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -66,9 +68,10 @@ XM1n y xg vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 
 XM1p y xg vquiet vquiet sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 20 k feedback, transimpedance about 11 k at band centre
 XRf x y vss sky130_fd_pr__res_high_po w=1 l=60
-* 20 fF across RF with the stage's own Cgd, second pole at 300 MHz, the band gate adds 39 fF for 122 MHz
-XCf x y sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCfb x cflow sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
+* 4.5 fF across RF with the stage's own Cgd, second pole near 500 MHz in the
+* high band, the band gate adds 50 fF for about 130 MHz in the low band
+XCf x y sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCfb x cflow sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMcfn cflow bandb y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcfp cflow band y vquiet sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

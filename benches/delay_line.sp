@@ -26,8 +26,8 @@ Rdet detsource det 200
 
 Xdelay vline 0 band vbp vbn det fire caulkrail_delay
 
-* three driver inputs and wiring
-Cfire fire 0 55f
+* three driver inputs (about 65 fF each) and wiring
+Cfire fire 0 200f
 
 .save v(det) v(fire) v(band) v(vdd) i(Vline)
 

@@ -70,6 +70,42 @@ TG_m size
    at mid-rail at ss_cold. The settled fraction of the dump at 5 ns at
    ss_cold is still 0.966 in ``benches/boost.sp``.
 
+Whole circuit
+-------------
+
+Dump one nanosecond after the trough
+   The first whole-circuit run (``benches/suppression.sp``, tt, high band)
+   gave 1.3 dB. The joining gates rose about 1 ns after the switched rail's
+   trough, and the 100 ohm soft restore, which saturates near 4 mA, left
+   each pair only half restored when the next firing came. The detector's
+   first low-pass pole moved from 300 MHz to about 1 GHz (0.25 pF on 600
+   ohm) and the feedback pole from 300 to about 500 MHz, which took about
+   0.5 ns out of the chain, and the restore devices doubled to about 50 ohm.
+   Runs of the same deck at tt gave 5.4 dB with the restore alone, 6.6 dB
+   with the first pole at 600 MHz as well, and 8.3 dB with both poles moved.
+   The detector's gain at 1 GHz rose from 0.021 to 0.046 (``det_op``, tt),
+   inside the 0.08 that the false-trigger budget allows.
+
+Stronger restore
+   A restore of 33 ohm or less (three or more times the first size) gave 3.0
+   to 3.4 dB at tt, because the loop then fired on alternate cycles. A hard
+   restore at 5 ohm gave -2.4 dB, as the plan's estimate warned.
+
+Relay oscillation after a load step
+   After the 60 mA step of ``benches/step.sp`` (tt, high band) the damper
+   went on firing every 7 ns with the rail ringing 85 mV peak-to-peak, long
+   after the twin had settled (14 late firings, second-cycle ringing 8.5 dB
+   worse than passive). One firing's dump and restore moved the rail past
+   threshold by themselves: a relay with about 1.6 ns of delay in the loop
+   finds -180 degrees near 140 MHz, where the die still presents over 1 ohm.
+   A slower restore (100 ohm) did not stop it, and neither did 0.25 ns less
+   delay. A behavioural model of the rail and the damper showed that a
+   minimum firing period of about 8 ns (high band) stops it without costing
+   suppression, so the delay line now holds a new firing until 8 ns (19 ns
+   in the low band) after the last one started. In the same change the high
+   band bypasses the starved stages, and the output buffer was sized for the
+   three drivers' 200 fF.
+
 Top level and benches
 ---------------------
 

@@ -45,7 +45,7 @@ Iburst_twin twin 0 sin(0 {i_ring} {f0} {t_burst})
 
 .control
 save v(rail) v(twin) v(band) v(xswitched.xdut.sn0)
-tran 5p $&t_stop 0 10p
+tran 20p $&t_stop 0 40p
 let sn = v(xswitched.xdut.sn0)
 set wr_singlescale
 set wr_vecnames

@@ -106,24 +106,6 @@ def local_minimum(time, values, centre, half_width):
     return float(t[k])
 
 
-def fundamental_trough(time, values, frequency, centre):
-    """Trough nearest centre of the sine at frequency fitted over one period around centre."""
-    period = 1.0 / frequency
-    t, v = window(time, values, centre - period / 2, centre + period / 2)
-    grid = np.linspace(t[0], t[-1], 200)
-    sample = np.interp(grid, t, v)
-    omega = 2 * math.pi * frequency
-    basis = np.column_stack((np.cos(omega * grid), np.sin(omega * grid), np.ones_like(grid)))
-    (a, b, _), *_ = np.linalg.lstsq(basis, sample, rcond=None)
-    if math.hypot(a, b) == 0:
-        raise MeasureError("no ring to fit near %.4g s" % centre)
-    # a cos + b sin = A cos(omega t - phi) is lowest where omega t - phi = pi (mod 2 pi)
-    phi = math.atan2(b, a)
-    first = (phi + math.pi) / omega
-    k = round((centre - first) / period)
-    return first + k * period
-
-
 def gate_times(time, gate_n, gate_p, supply):
     """Times at which both joining-switch gates have reached 90 % of their swing."""
     rise = crossings(time, gate_n, 0.9 * supply, rising=True)
@@ -171,7 +153,14 @@ def suppression(waves, frequency, cycles=10):
 
 
 def trough_errors(waves, frequency, enable_time, settled_cycles=10):
-    """Gate time less trough: the first firing against the twin, settled ones against the fit."""
+    """Gate time less trough: the first firing against the twin, settled ones against their own rail.
+
+    A settled firing is measured against the lowest point of the switched rail
+    within half a period of its gate time. The twin would hide late firing,
+    because late charge advances the switched rail's phase, and a sine fitted to
+    the switched rail is itself pulled a quarter period early by the dump's
+    fast rise, so it would read a firing at the true trough as late.
+    """
     time = waves["time"]
     period = 1.0 / frequency
     supply = float(np.mean(waves["v(rail)"]))
@@ -184,7 +173,7 @@ def trough_errors(waves, frequency, enable_time, settled_cycles=10):
     settled_start = time[-1] - settled_cycles * period
     for gate in gates[1:]:
         if settled_start + period / 2 <= gate <= time[-1] - period / 2:
-            trough = fundamental_trough(time, waves["v(rail)"], frequency, gate)
+            trough = local_minimum(time, waves["v(rail)"], gate, period / 2)
             errors.append(("settled", gate, gate - trough))
     if len(errors) == 1:
         raise MeasureError("no firing in the settled window")

@@ -120,3 +120,25 @@ Conditional netlist section
    the kit's resistor and capacitor parameters. The check now uses a
    resistor whose value is a parameter (1 ohm when the check runs, 1 Tohm
    otherwise).
+
+A SIN source's phase holds before its delay
+   The first false-trigger deck built the 1 GHz burst from two SIN sources
+   with a 90 degree phase, the second cancelling the first after 200 ns.
+   ngspice holds a SIN source at its starting value before its delay, so
+   the cancelling source drew 0.64 A of DC through the package from t = 0,
+   and the twin's ring check failed at 357 mV. The burst is now a
+   behavioural current source in the bench that is zero outside its window.
+
+Trough of a fitted sine
+   Settled firings were first measured against the trough of a 100 MHz sine
+   fitted to the switched rail over one period. The dump gives the switched
+   rail a fast rise, which pulls the fitted trough about a quarter period
+   early, so a firing at the rail's lowest point read about +2.1 ns
+   (``trough``, tt). They are now measured against the switched rail's own
+   lowest point within half a period, which read +1.29 ns on the same run.
+
+False-trigger run time
+   With a 10 ps step limit the false-trigger deck took about 5 minutes at tt,
+   against a budget of 45 s. A 40 ps limit (25 points a period of the 1 GHz
+   sine) gave the same figures (no firing, twin ring 3.64 mV, high band) in
+   73 s.

@@ -138,19 +138,25 @@ what was done about it.
        and restore shift the ring by more than V_SW, so the damper could
        keep firing on a quiet rail.
      - serious if it holds
-     - The low-band step is also run at the code that gives about 18 mV.
-     - ``step`` with ``trim_offset=-3`` in the low band at every corner
-       (row ``loop_settling_low_vsw18``).
+     - The low-band step is also run at trim code 0, the lowest V_SW the
+       trim reaches (about 20 mV at tt, so 18 mV itself cannot be set).
+       The delay line holds each firing at least 19 ns (low band) after the
+       last, which stops a firing's own dump and restore from triggering
+       the next.
+     - ``step`` at ``trim_fixed=0`` in the low band at every corner (row
+       ``loop_settling_low_code0``).
    * - 12
      - Settled firings measured against the held-passive twin's trough hide
        late switching, because late charge advances the switched rail's
        phase.
      - moderate
-     - Settled firings are measured against the trough of the resonant
-       fundamental fitted to the switched rail. The twin is used for the
-       first firing only.
-     - ``tests/test_measure.py``
-       (``test_trough_settled_firings_use_the_switched_rail_not_the_twin``).
+     - Settled firings are measured against the switched rail's own lowest
+       point within half a period of the gate. A sine fitted to the switched
+       rail was tried first, but the dump's fast rise pulls the fitted
+       trough a quarter period early, so it read a firing exactly at the
+       trough as 2 ns late. The twin is used for the first firing only.
+     - ``tests/test_measure.py`` (a firing 34 degrees after its own trough
+       reads +0.95 ns, a firing at a sawtooth's trough reads 0).
    * - 13
      - A band or trim change that waits for a sampled low fire can hang
        with en = 000 while a clock-locked load rings the rail.

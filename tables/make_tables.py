@@ -332,10 +332,12 @@ def write_markdown(gm_id, stage, gate, band_cap, corners):
               "from input to output at half the supply.", ""]
     lines += ["| Copy ratio (current) | " + " | ".join(f"{load:g} fF" for load in STAGE_LOADS_FF) + " |",
               "|---|" + "---|" * len(STAGE_LOADS_FF)]
+    def delay_cells(corner, ratio):
+        return " | ".join(f"{stage[(corner, ratio, load)][0]:.0f} / {stage[(corner, ratio, load)][1]:.0f}"
+                          for load in STAGE_LOADS_FF)
+
     for ratio in STAGE_RATIOS:
-        cells = [f"{stage[('tt', ratio, load)][0]:.0f} / {stage[('tt', ratio, load)][1]:.0f}"
-                 for load in STAGE_LOADS_FF]
-        lines.append(f"| {ratio} ({ratio * REFERENCE_UA:g} uA) | " + " | ".join(cells) + " |")
+        lines.append(f"| {ratio} ({ratio * REFERENCE_UA:g} uA) | {delay_cells('tt', ratio)} |")
     lines.append("")
     others = [corner for corner in corners if corner != "tt"]
     if others:
@@ -343,9 +345,7 @@ def write_markdown(gm_id, stage, gate, band_cap, corners):
                   "| Corner | " + " | ".join(f"{load:g} fF" for load in STAGE_LOADS_FF) + " |",
                   "|---|" + "---|" * len(STAGE_LOADS_FF)]
         for corner in corners:
-            cells = [f"{stage[(corner, DELAY_LINE_RATIO, load)][0]:.0f} / {stage[(corner, DELAY_LINE_RATIO, load)][1]:.0f}"
-                     for load in STAGE_LOADS_FF]
-            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+            lines.append(f"| {corner} | {delay_cells(corner, DELAY_LINE_RATIO)} |")
         lines.append("")
 
     lines += ["## Joining gate conductance", "",

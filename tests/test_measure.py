@@ -166,6 +166,36 @@ def test_trough_settled_firings_use_the_switched_rail_not_the_twin():
     assert all(error == pytest.approx(0.5e-9, abs=20e-12) for _, _, error in errors[1:])
 
 
+def test_trough_settled_firing_at_a_sawtooth_trough_reads_zero():
+    # a damped rail that falls slowly and jumps up at each dump: the dump sits
+    # exactly at its lowest point, a quarter period after a fitted sine's trough
+    period = 1 / F_HIGH
+    time = grid(250e-9, 5e-12)
+    enable = 60e-9
+    phase = (time % period) / period
+    rail = SUPPLY + 0.04 * (0.5 - phase)
+    twin = SUPPLY + damped(time, 0.1, 2e-6, F_HIGH)
+    dumps = [k * period for k in range(7, 25)]
+    edge = 100e-12
+    starts = [t - 0.9 * edge for t in dumps]
+    sn = pulse_train(time, starts, 3e-9, edge)
+    sp = SUPPLY - pulse_train(time, [t - 0.2 * edge for t in starts], 3e-9, edge)
+    waves = {"time": time, "v(rail)": rail, "v(twin)": twin, "sn": sn, "sp": sp,
+             "v(band)": np.full_like(time, SUPPLY)}
+    errors = measure.trough_errors(waves, F_HIGH, enable)
+    assert len(errors) >= 9
+    for _, _, error in errors[1:]:
+        assert error == pytest.approx(0.0, abs=30e-12)
+
+
+def test_trough_settled_firing_late_after_its_own_trough():
+    # firing 34 degrees after the switched rail's own trough reads about +0.95 ns
+    waves, enable = trough_waves(0.0, 34 / 360 / F_HIGH)
+    errors = measure.trough_errors(waves, F_HIGH, enable)
+    for _, _, error in errors[1:]:
+        assert error == pytest.approx(0.945e-9, abs=30e-12)
+
+
 def test_trough_takes_the_later_of_the_two_gates():
     waves, enable = trough_waves(0.3e-9, -0.2e-9)
     # delay the pfet gate by 0.4 ns: the swing is complete only when it has fallen

@@ -106,6 +106,29 @@ Relay oscillation after a load step
    band bypasses the starved stages, and the output buffer was sized for the
    three drivers' 200 fF.
 
+Period timer against the relay oscillation
+   The minimum-period timer (89 fF charged by a 10 uA copy) holds firings
+   9.8 ns apart at tt, 11.6 ns at ss_cold and 8.2 ns at ff_cold
+   (``delay_line``, high band), longer than the 8 ns aimed at, because the
+   node carries about 16 fF of its own and the copy falls at ss_cold. At the
+   ss corners the whole circuit therefore skips every other firing of the
+   100 MHz ring and the gates land 3.5 to 4 ns after the trough (sign-off
+   run, ``trough``). Cutting the capacitor to 70 fF (8.1 ns at tt) brought
+   the relay oscillation back at tt (12 late firings after the step, high
+   band), so 89 fF stays. The window between the oscillation's period and
+   the resonance period is too narrow for a C V/I timer over corners, and
+   the oscillation at ff_cold (7 late firings) has a period above 8.2 ns.
+   The limit cycle needs a fix at its cause (the size and timing of the
+   restore) rather than a longer timer.
+
+Band capacitor of the period timer not emptied
+   With the low-band capacitor behind its band gate, the 0.3 ns start pulse
+   emptied the timer node but not the capacitor (the gate and 166 fF make
+   about 1.5 ns), so charge flowed back and a larger capacitor gave a
+   shorter period (13.1 ns against 14.9 ns). The band capacitor now has its
+   own reset device, and 125 fF gives 19.3 ns at tt, 21.5 ns at ss_cold and
+   16.5 ns at ff_cold.
+
 Top level and benches
 ---------------------
 

@@ -52,8 +52,8 @@ XMb1n b1 sel vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 
 XMb1p b1 sel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * minimum firing period
-* A new firing waits until 8 ns (high band) or 19 ns (low band) after the last
-* one started. The dump and restore of one firing can otherwise move the rail
+* A new firing waits until about 9.8 ns (high band) or 19.5 ns (low band)
+* after the last one started. The dump and restore of one firing can otherwise move the rail
 * past threshold on their own and hold the loop in a 140 MHz relay oscillation
 * after the load has gone quiet. A rising edge that comes early is held, not
 * lost, and a firing in progress is never cut.
@@ -81,15 +81,20 @@ XMr1d r1 fd3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMr2n start startb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2p start startb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* period timer: a 10 uA copy of the reference charges 89 fF to the trip point
-* of the ready inverter in 8 ns at tt, the band gate adds 122 fF for 19 ns.
-* The start pulse empties it (8 um nfet, 0.36 pC in under 0.1 ns)
+* period timer: a 10 uA copy of the reference charges 89 fF and the node's own
+* 16 fF to the trip point of the ready inverter in 9.8 ns at tt (11.6 ns at
+* ss_cold, 8.2 ns at ff_cold), the band gate adds 106 fF for 19.5 ns. 70 fF
+* (8.1 ns at tt) let the relay oscillation back in at tt.
+* The start pulse empties it (8 um nfet, 0.4 pC in about 0.1 ns)
 XMtc tm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtr tm start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCt tm vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XTtn tm bandn ct2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTtp tm band ct2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCt2 ct2 vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+XCt2 ct2 vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+* the band gate is too slow to empty the band capacitor in the start pulse,
+* so it has a reset of its own
+XMtr2 ct2 start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMq1n readyb tm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMq1p readyb tm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMq2n ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

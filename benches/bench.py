@@ -19,7 +19,7 @@ def plot(folder, band_name, corner, figures, out):
 
     waves = measure.read_waves(folder / "suppression.txt", ["v(rail)", "v(twin)"])
     time = waves["time"] * 1e9
-    figure, axis = plt.subplots(figsize=(8, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(8, 3.6), dpi=80)
     axis.plot(time, waves["v(twin)"], color="0.6", linewidth=0.8, label="held passive (en = 000)")
     axis.plot(time, waves["v(rail)"], color="tab:blue", linewidth=0.8, label="switched")
     axis.set_xlabel("time (ns)")

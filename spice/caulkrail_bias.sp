@@ -1,6 +1,6 @@
 * caulkrail bias
-* Three mirror branches off the 10 uA reference. Each branch needs one V_GS,
-* so every branch keeps 0.5 V or more of headroom at ss, 1.62 V, -40 C.
+* Three mirror branches off the 10 uA reference. Each branch needs one V_GS
+* (at most 0.92 V, the header diode at ss_cold), so every branch works on 1.62 V.
 .subckt caulkrail_bias vdd vss ibias vbp vbn ioff
 
 * reference diode, also the footer gate (vbn) of the delay line
@@ -13,7 +13,7 @@ XMnp xhead ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMhead xhead xhead vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRvbp xhead vbp vss sky130_fd_pr__res_high_po_0p35 l=3.5
 
-* offset branch: 10 uA sunk from the detector's trim array
+* offset branch: 10 uA sunk from the detector's offset mirror
 * same size as the reference, so the copy follows it over corners
 XMoff ioff ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

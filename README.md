@@ -95,7 +95,7 @@ Each block has a bench of its own that runs at any corner (`signoff sim signoff/
 
 ## Run time
 
-The whole sign-off run of `signoff/caulkrail.toml` took 9 min 12 s on 8 cores and 68 CPU-minutes, against a plan of about 135 CPU-minutes for everything CI will run once the model, logic and layout exist. pytest takes about 15 s and the Python set-up about 20 s. Run times below are from that run, with eight simulations sharing the machine, so a run alone is somewhat faster.
+The whole sign-off run of `signoff/caulkrail.toml` took 9 min 12 s on 8 cores and 68 CPU-minutes, against a plan of about 135 CPU-minutes for everything CI will run once the model, logic and layout exist. pytest takes about 15 s and the Python set-up about 20 s. CI on a clean clone (`.ci/run`, all of it) took 11 min 28 s and 70 CPU-minutes on 8 cores. Run times below are from that run, with eight simulations sharing the machine, so a run alone is somewhat faster.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|

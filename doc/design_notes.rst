@@ -99,8 +99,9 @@ Relay oscillation after a load step
    threshold by themselves: a relay with about 1.6 ns of delay in the loop
    finds -180 degrees near 140 MHz, where the die still presents over 1 ohm.
    A slower restore (100 ohm) did not stop it, and neither did 0.25 ns less
-   delay. A behavioural model of the rail and the damper showed that a
-   minimum firing period of about 8 ns (high band) stops it without costing
+   delay. An exploratory behavioural model of the rail and the damper (ideal
+   comparator with a fixed delay and resistive switches, not yet part of
+   the project) showed that a minimum firing period of about 8 ns (high band) stops it without costing
    suppression, so the delay line now holds a new firing until 8 ns (19 ns
    in the low band) after the last one started. In the same change the high
    band bypasses the starved stages, and the output buffer was sized for the
@@ -120,6 +121,15 @@ Period timer against the relay oscillation
    the oscillation at ff_cold (7 late firings) has a period above 8.2 ns.
    The limit cycle needs a fix at its cause (the size and timing of the
    restore) rather than a longer timer.
+
+Low-band oscillation at the lowest trim code
+   At trim code 0 (about 20 mV) the low band fires every 36.8 ns after the
+   60 mA step, with the rail ringing about 60 mV peak-to-peak, 6 late
+   firings at tt (``step`` with ``trim_fixed=0``, sign-off run), as the
+   second review of the plan predicted for 18 mV. The exploratory model
+   reproduces it and shows that a slower low-band restore makes it worse
+   (10 to 12 late firings), while small changes of delay or H timing move it
+   either way. It is not fixed.
 
 Band capacitor of the period timer not emptied
    With the low-band capacitor behind its band gate, the 0.3 ns start pulse

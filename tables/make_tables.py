@@ -34,7 +34,7 @@ GATE_WIDTH = 10.0
 GATE_STEP = 0.05
 GATE_DELTA = 1e-3
 
-BAND_CAP_SIDES = [6, 8, 9.7, 11, 12.5]
+BAND_CAP_SIDES = [6, 8, 9, 11, 12.5]
 
 
 def vdd_of(corner):

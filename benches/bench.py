@@ -2,14 +2,20 @@
 """Whole circuit on the rail network at one band and corner, with a plot."""
 
 import argparse
+import csv
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-import runner
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/caulkrail.toml"
+OUT = ROOT / "build" / "signoff" / "caulkrail.sim.suppression"
 BANDS = {"high": 1, "low": 0}
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 def plot(folder, band_name, corner, figures, out):
@@ -32,6 +38,44 @@ def plot(folder, band_name, corner, figures, out):
     plt.close(figure)
 
 
+def simulate(band, corner, temp):
+    """Run the suppression bench through signoff sim and return its run folder."""
+    command = ["signoff", "sim", CONFIG, "suppression", "--corner", corner, "--at", f"band={band}"]
+    if temp is not None:
+        command += ["--at", f"temp={temp!r}"]
+    print(" ".join(command), flush=True)
+
+    # put this interpreter's folder first, since the post script needs numpy
+    path = str(Path(sys.executable).parent) + os.pathsep + os.environ.get("PATH", "")
+    try:
+        done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PATH=path))
+    except FileNotFoundError:
+        sys.exit("bench: the signoff command is not on the PATH")
+
+    # accept exit 1, which a missed row also gives; a failed run is caught below
+    if done.returncode not in (0, 1):
+        sys.exit(f"bench: signoff sim exited with {done.returncode}")
+
+    # name the run folder as signoff does: the corner, then each condition sorted by name
+    where = " ".join([corner, f"band={float(band)}"] + ([f"temp={float(temp)}"] if temp is not None else []))
+    folder = OUT / "spec" / "suppression" / re.sub(r"[^\w.+-]", "_", where)
+    if not folder.is_dir():
+        sys.exit(f"bench: signoff sim made no run folder {folder.relative_to(ROOT)}")
+    for name in ("run.sp", "run.log"):
+        if not (folder / name).is_file():
+            sys.exit(f"bench: no {name} in {folder.relative_to(ROOT)}")
+
+    # require a value at this point, which a run that failed in ngspice or in its post script never gives
+    values = OUT / "spec" / "values.csv"
+    if not values.is_file():
+        sys.exit(f"bench: signoff sim wrote no {values.relative_to(ROOT)}")
+    with open(values, newline="") as stream:
+        measured = [row for row in csv.DictReader(stream) if row["where"] == where]
+    if not measured:
+        sys.exit(f"bench: the run at {where} failed; see {(folder / 'run.log').relative_to(ROOT)}")
+    return folder
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", required=True)
@@ -40,22 +84,22 @@ def main():
     args = parser.parse_args()
     if args.band not in BANDS:
         sys.exit(f"bench: unknown band '{args.band}'; valid bands: {', '.join(BANDS)}")
-    if args.corner not in runner.CORNERS:
-        sys.exit(f"bench: unknown corner '{args.corner}'; valid corners: {', '.join(runner.CORNERS)}")
+    if args.corner not in CORNERS:
+        sys.exit(f"bench: unknown corner '{args.corner}'; valid corners: {', '.join(CORNERS)}")
 
-    tag = f"{args.band}_{args.corner}" + (f"_{args.temp:g}C" if args.temp is not None else "")
-    folder = ROOT / "build" / "bench" / tag
-    print(f"simulating the {args.band} band at {args.corner} in {folder}")
-    runner.run(ROOT / "benches" / "suppression.sp", args.corner, folder, temp=args.temp,
-               params={"band": BANDS[args.band]}, quiet=True)
-    print("measuring")
+    print(f"simulating the {args.band} band at {args.corner}", flush=True)
+    folder = simulate(BANDS[args.band], args.corner, args.temp)
+    print(f"measuring in {folder.relative_to(ROOT)}", flush=True)
     try:
         figures = dict(measure.measure("suppression", folder))
     except measure.MeasureError as error:
         sys.exit(f"bench: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+
+    tag = f"{args.band}_{args.corner}" + (f"_{args.temp:g}C" if args.temp is not None else "")
     out = ROOT / "build" / "bench" / f"suppression_{tag}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
     plot(folder, args.band, args.corner, figures, out)
     print(f"plot: {out.relative_to(ROOT)}")
 

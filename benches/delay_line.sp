@@ -3,11 +3,9 @@ caulkrail delay line, det to fire
 .include ../spice/caulkrail_delay.sp
 
 .param band=1
-.param width={band > 0.5 ? 5n : 6n}
-* a second det pulse that comes too early, held until the minimum period
-.param second={band > 0.5 ? 9n : 11n}
-.param second_end={band > 0.5 ? 24n : 40n}
-.param t_stop={band > 0.5 ? 30n : 50n}
+.param dcode=0
+.param width={band > 0.5 ? 5n : 8n}
+.param t_stop={band > 0.5 ? 20n : 30n}
 .csparam t_stop={t_stop}
 
 * supply, the delay line on its own meter
@@ -26,11 +24,15 @@ Xbias vdd 0 ibias vbp vbn ioff caulkrail_bias
 * band level and det edge from the detector buffer
 Vband bandsource 0 {band*vdd}
 Rband bandsource band 1k
-Vdet detsource 0 PWL(0 0 2n 0 {2n+100p} {vdd} {2n+100p+width} {vdd} {2n+200p+width} 0
-+ {second} 0 {second+100p} {vdd} {second_end} {vdd} {second_end+100p} 0)
+Vdet detsource 0 PWL(0 0 2n 0 {2n+100p} {vdd} {2n+100p+width} {vdd} {2n+200p+width} 0)
 Rdet detsource det 200
 
-Xdelay vline 0 band vbp vbn det fire caulkrail_delay
+* delay trim code
+Vd0 dtrim0 0 {vdd*(dcode - 2*floor(dcode/2))}
+Vd1 dtrim1 0 {vdd*(floor(dcode/2) - 2*floor(dcode/4))}
+Vd2 dtrim2 0 {vdd*floor(dcode/4)}
+
+Xdelay vline 0 band dtrim0 dtrim1 dtrim2 vbp vbn det fire caulkrail_delay
 
 * three driver inputs (about 65 fF each) and wiring
 Cfire fire 0 200f
@@ -44,7 +46,6 @@ meas tran det_rise_s when v(det)=$&half rise=1
 meas tran fire_rise_s when v(fire)=$&half rise=1
 meas tran det_fall_s when v(det)=$&half fall=1
 meas tran fire_fall_s when v(fire)=$&half fall=1
-meas tran fire_second_s when v(fire)=$&half rise=2
 meas tran low_current_a avg i(Vline) from=0.2n to=1.8n
 let delay_rise_ns = (fire_rise_s - det_rise_s)*1e9
 let delay_fall_ns = (fire_fall_s - det_fall_s)*1e9
@@ -53,8 +54,6 @@ let static_current_ua = low_current_a*1e6
 echo "band = $&band_state"
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
-let min_period_ns = (fire_second_s - fire_rise_s)*1e9
 echo "static_current_ua = $&static_current_ua"
-echo "min_period_ns = $&min_period_ns"
 .endc
 .end

@@ -43,15 +43,18 @@ op
 * stage currents
 let i_first = @m.xdet.xcore.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_gain = @m.xdet.xcore.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_buf = @m.xdet.xcore.xmb1n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xcore.xmb2n.msky130_fd_pr__nfet_01v8[id] + @m.xdet.xcore.xmb3n.msky130_fd_pr__nfet_01v8[id]
+let i_buf = @m.xdet.xcore.xmb1n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xcore.xmb2n.msky130_fd_pr__nfet_01v8[id] + @m.xdet.xcore.xmndl.msky130_fd_pr__nfet_01v8[id] + @m.xdet.xcore.xmndp.msky130_fd_pr__nfet_01v8[id]
+let i_phase = @m.xdet.xcore.xmp1n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xcore.xmp2n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xcore.xmp3n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xcore.xmp4n.msky130_fd_pr__nfet_01v8[id]
 let first_stage_ua = i_first*1e6
 let gain_stage_ua = i_gain*1e6
 let buffer_ua = i_buf*1e6
-let detector_ua = (i_first + i_gain + i_buf)*1e6
+let phase_path_ua = i_phase*1e6
+let detector_ua = (i_first + i_gain + i_buf + i_phase)*1e6
 let rail_ua = i(vsense)*1e6
 echo "first_stage_ua = $&first_stage_ua"
 echo "gain_stage_ua = $&gain_stage_ua"
 echo "buffer_ua = $&buffer_ua"
+echo "phase_path_ua = $&phase_path_ua"
 echo "detector_ua = $&detector_ua"
 echo "rail_ua = $&rail_ua"
 
@@ -88,13 +91,29 @@ set dc_gain = $&dc_gain_abs
 alterparam iref=10u
 reset
 
-* band-pass from the rail to y, normalised by the DC gain of the offset path
+* band-pass from the rail to the gain stage's input, normalised by the DC gain of the offset path
 ac dec 40 1e5 3e9
 let h = abs(v(xdet.xcore.y)/v(railx))/$dc_gain
 meas ac h_f0 find h at=$&f0
 meas ac h_1g find h at=1e9
 echo "bandpass_f0 = $&h_f0"
 echo "bandpass_1ghz = $&h_1g"
+
+* 1 GHz margin of the level path, 60 mV at 1 GHz against 18 mV at f0
+let margin = 20*log10(18*h_f0/(60*h_1g))
+echo "immunity_1ghz_db = $&margin"
+
+* phase at f0: the level path leads the droop (the rail inverted); the phase path's
+* second stage s2, still linear on a quiet rail, lags the rail
+let droop = -v(railx)
+let ph_level = 180/pi*cph(v(xdet.xcore.y)/droop)
+let ph_phase = 180/pi*cph(v(xdet.xcore.s2)/v(railx))
+meas ac level_ph_f0 find ph_level at=$&f0
+meas ac phase_ph_f0 find ph_phase at=$&f0
+let level_lead = level_ph_f0
+let phase_lag = -phase_ph_f0
+echo "level_lead_deg = $&level_lead"
+echo "phase_lag_deg = $&phase_lag"
 
 * first-stage transimpedance with the array in place
 alter @vsup[acmag] = 0

@@ -10,11 +10,19 @@
 * trim code that the trim procedure selects for this process corner, read from
 * the kit's oxide-thickness corner parameter (ss thick, ff thin)
 .include trim_code.inc
+.include dtrim_code.inc
+.include rtrim_code.inc
 .param trim_selected = {sw_tox_lv_corner > 4.22e-9 ? trim_code_ss : (sw_tox_lv_corner < 4.07e-9 ? trim_code_ff : trim_code_tt)}
+.param dtrim_selected = {sw_tox_lv_corner > 4.22e-9 ? dtrim_code_ss : (sw_tox_lv_corner < 4.07e-9 ? dtrim_code_ff : dtrim_code_tt)}
+.param rtrim_selected = {sw_tox_lv_corner > 4.22e-9 ? rtrim_code_ss : (sw_tox_lv_corner < 4.07e-9 ? rtrim_code_ff : rtrim_code_tt)}
 
-* a bench may fix the code instead (trim_fixed from 0 to 7)
+* a bench may fix any code instead (trim_fixed, dtrim_fixed from 0 to 7, rtrim_fixed from 0 to 3)
 .param trim_fixed = -1
 .param trim_code = {trim_fixed >= 0 ? trim_fixed : trim_selected}
+.param dtrim_fixed = -1
+.param dtrim_code = {dtrim_fixed >= 0 ? dtrim_fixed : dtrim_selected}
+.param rtrim_fixed = -1
+.param rtrim_code = {rtrim_fixed >= 0 ? rtrim_fixed : rtrim_selected}
 
 * logic levels of the codes
 .param en0_v = {vdd*(en_code - 2*floor(en_code/2))}
@@ -23,4 +31,9 @@
 .param trim0_v = {vdd*(trim_code - 2*floor(trim_code/2))}
 .param trim1_v = {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
 .param trim2_v = {vdd*floor(trim_code/4)}
+.param dtrim0_v = {vdd*(dtrim_code - 2*floor(dtrim_code/2))}
+.param dtrim1_v = {vdd*(floor(dtrim_code/2) - 2*floor(dtrim_code/4))}
+.param dtrim2_v = {vdd*floor(dtrim_code/4)}
+.param rtrim0_v = {vdd*(rtrim_code - 2*floor(rtrim_code/2))}
+.param rtrim1_v = {vdd*floor(rtrim_code/2)}
 .param band_v = {vdd*band}

@@ -21,7 +21,12 @@ Ben2 en2 0 v = {en2_v/vdd}*v(supply)
 Btrim0 trim0 0 v = {trim0_v/vdd}*v(supply)
 Btrim1 trim1 0 v = {trim1_v/vdd}*v(supply)
 Btrim2 trim2 0 v = {trim2_v/vdd}*v(supply)
-Xramp supply rail supply band en0 en1 en2 trim0 trim1 trim2 fire damped_rail l_pkg={l_pkg}
+Bdtrim0 dtrim0 0 v = {dtrim0_v/vdd}*v(supply)
+Bdtrim1 dtrim1 0 v = {dtrim1_v/vdd}*v(supply)
+Bdtrim2 dtrim2 0 v = {dtrim2_v/vdd}*v(supply)
+Brtrim0 rtrim0 0 v = {rtrim0_v/vdd}*v(supply)
+Brtrim1 rtrim1 0 v = {rtrim1_v/vdd}*v(supply)
+Xramp supply rail supply band en0 en1 en2 trim0 trim1 trim2 dtrim0 dtrim1 dtrim2 rtrim0 rtrim1 fire damped_rail l_pkg={l_pkg}
 
 .control
 save v(rail) v(xramp.xdut.sn0) v(xramp.xdut.vbn) v(xramp.xdut.vbp) v(xramp.xdut.ioff) v(xramp.xdut.xdet.xcore.vquiet)

@@ -24,11 +24,16 @@ Ven2 en2 0 pwl(0 0 {t_enable} 0 {t_enable+200p} {en2_v})
 Vtrim0 trim0 0 {trim0_v}
 Vtrim1 trim1 0 {trim1_v}
 Vtrim2 trim2 0 {trim2_v}
+Vdtrim0 dtrim0 0 {dtrim0_v}
+Vdtrim1 dtrim1 0 {dtrim1_v}
+Vdtrim2 dtrim2 0 {dtrim2_v}
+Vrtrim0 rtrim0 0 {rtrim0_v}
+Vrtrim1 rtrim1 0 {rtrim1_v}
 Voff off 0 0
 
 * switched damper and held-passive twin
-Xswitched supply rail supply band en0 en1 en2 trim0 trim1 trim2 fire damped_rail l_pkg={l_pkg}
-Xtwin supply twin supply band off off off trim0 trim1 trim2 fire_twin damped_rail l_pkg={l_pkg}
+Xswitched supply rail supply band en0 en1 en2 trim0 trim1 trim2 dtrim0 dtrim1 dtrim2 rtrim0 rtrim1 fire damped_rail l_pkg={l_pkg}
+Xtwin supply twin supply band off off off trim0 trim1 trim2 dtrim0 dtrim1 dtrim2 rtrim0 rtrim1 fire_twin damped_rail l_pkg={l_pkg}
 
 * resonant load
 Iload rail 0 sin(0 {i_ring} {f0} {t_load})

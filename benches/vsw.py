@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -24,12 +23,15 @@ CODES = range(8)
 BAND_CENTRE_HZ = {1: 100e6, 0: 40.8e6}
 BOX = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40.0, 125.0)]
 
-# Band-pass gain |H(f0)| from the array end to the comparator, as det_op
-# reports it at tt in both bands. Only the code arithmetic uses it, and the
-# check run corrects any error in it.
-BANDPASS_GAIN = 0.85
-# Units of the trim array in series at the middle code.
-MIDDLE_UNITS = 4
+# corner whose models stand for each process in benches/trim_code.inc
+TABLE_CORNERS = (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff"))
+
+# Ratio of the array drop per code unit to the V_SW step, I_off·R_t against
+# I_off·|Z(f0)|/|H_LP(f0)|, from a run at tt. Only the code arithmetic uses
+# it, and the check run corrects any error in it.
+BANDPASS_GAIN = 0.37
+# Units of offset current at the middle code (4 fixed and 4 switched).
+MIDDLE_UNITS = 8
 
 # Ramp of the rail sine amplitude (mV), widened once if V_SW falls outside it.
 RAMP = (10.0, 50.0)
@@ -86,15 +88,20 @@ tran $&tmax $&tstop 0 $&tmax
 let array_drop = v(xdet.xcore.node_a)[0] - v(xdet.x)[0]
 echo "array_drop_v = $&array_drop"
 let thr = 0.9*vddv
-meas tran tfire when v(det)=$&thr rise=1
-let trough = (floor(tfire*f0 - 0.75) + 0.75)/f0
-let amp = astart + (aend-astart)*(trough - tlead)/tramp
-let vsw_mv = amp*1e3
-let tfire_ns = tfire*1e9
-let tlead_ns = tlead*1e9
-echo "tfire_ns = $&tfire_ns"
-echo "tlead_ns = $&tlead_ns"
-echo "vsw_mv = $&vsw_mv"
+* measure the first full pulse only if there is one, so a ramp that never
+* fires prints no V_SW instead of failing the run
+meas tran detmax max v(det)
+if detmax > thr
+  meas tran tfire when v(det)=$&thr rise=1
+  let trough = (floor(tfire*f0 - 0.75) + 0.75)/f0
+  let amp = astart + (aend-astart)*(trough - tlead)/tramp
+  let vsw_mv = amp*1e3
+  let tfire_ns = tfire*1e9
+  let tlead_ns = tlead*1e9
+  echo "tfire_ns = $&tfire_ns"
+  echo "tlead_ns = $&tlead_ns"
+  echo "vsw_mv = $&vsw_mv"
+end
 .endc
 .end
 """
@@ -213,20 +220,6 @@ def signoff_run(bench, temp_nominal=27.0, vdd_nominal=1.8):
     }
 
 
-def standalone_files(corner, seed, mismatch, workdir):
-    from runner import header
-    text, _ = header(corner, seed=seed)
-    if mismatch:
-        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    workdir.mkdir(parents=True, exist_ok=True)
-    header_path = workdir / "header.spice"
-    header_path.write_text(text)
-    netlist_path = workdir / "cells.spice"
-    netlist_path.write_text((ROOT / "spice" / "caulkrail_detector.sp").read_text()
-                            + (ROOT / "spice" / "caulkrail_bias.sp").read_text())
-    return header_path, netlist_path
-
-
 def write_table(codes):
     lines = [
         "* caulkrail trim codes, one per process corner",
@@ -238,42 +231,72 @@ def write_table(codes):
     (ROOT / "benches" / "trim_code.inc").write_text("\n".join(lines) + "\n")
 
 
+def table_codes(out=None):
+    """Run the code choice at each process corner through signoff sim; return the codes."""
+    corners = [corner for corner, _ in TABLE_CORNERS]
+    command = ["signoff", "sim", "signoff/caulkrail.toml", "vsw", "--corner", ",".join(corners),
+               "--at", "table=1", "--samples", "0", "-j", "2"]
+    if out is not None:
+        command += ["--out", str(out)]
+    print(" ".join(command), flush=True)
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("the signoff command is not on the PATH") from None
+    printed = (done.stdout + done.stderr).splitlines()
+
+    # print the runs but not the sign-off rows, which have no figures in this mode
+    for line in printed:
+        if not line.startswith("row "):
+            print(line, flush=True)
+    folder = Path(out) if out is not None else ROOT / "build" / "signoff" / "caulkrail.sim.vsw"
+    if not folder.is_absolute():
+        folder = ROOT / folder
+
+    # read each code from its own run, because the unmeasured rows make signoff sim exit 1
+    codes = {}
+    for corner, process in TABLE_CORNERS:
+        log = folder / "spec" / "vsw" / f"{corner}_table_1.0" / "command.log"
+        found = re.findall(r"^code = (\d+)$", log.read_text(), re.M) if log.is_file() else []
+        if done.returncode not in (0, 1) or len(found) != 1:
+            print("\n".join(line for line in printed if line.startswith("row ")), flush=True)
+            raise SimulationError(f"signoff sim exited with {done.returncode} and gave no code at {corner}; see {log}")
+        codes[process] = int(found[0])
+    return codes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside sign-off at this corner (tt, ss_hot, ss_cold, ff_cold)")
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--mismatch", action="store_true", help="draw a mismatch sample (standalone)")
-    parser.add_argument("--table", action="store_true", help="write benches/trim_code.inc")
-    parser.add_argument("--cycles", type=int, default=RAMP_CYCLES, help="ramp length in cycles")
+    parser.add_argument("--table", action="store_true",
+                        help="choose the code at each process corner through signoff sim and write benches/trim_code.inc")
     args = parser.parse_args()
 
     try:
         if args.table:
-            codes = {}
-            for corner, process in (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff")):
-                workdir = ROOT / "build" / "run" / "vsw" / f"table_{process}"
-                header, netlist = standalone_files(corner, args.seed, False, workdir)
-                print(f"table: process {process} (models of corner {corner})", flush=True)
-                codes[process], _ = choose_code(Bench(header, netlist, workdir, args.cycles))
+            codes = table_codes()
             write_table(codes)
             for process, code in codes.items():
                 print(f"trim_code_{process} = {code}")
             return
 
-        if args.corner:
-            tag = args.corner + (f"_seed{args.seed}" if args.mismatch else "")
-            workdir = ROOT / "build" / "run" / "vsw" / tag
-            header, netlist = standalone_files(args.corner, args.seed, args.mismatch, workdir)
-        else:
-            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-                       if not os.environ.get(name)]
-            if missing:
-                sys.exit(f"vsw: {', '.join(missing)} not set; use --corner to run outside sign-off")
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            workdir = Path(os.environ["SIGNOFF_DIR"])
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not os.environ.get(name)]
+        if missing:
+            sys.exit(f"vsw: {', '.join(missing)} not set; run it through signoff sim signoff/caulkrail.toml vsw")
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
         print(f"vsw: header {header}, work in {workdir}", flush=True)
-        figures = signoff_run(Bench(header, netlist, workdir, args.cycles))
+        bench = Bench(header, netlist, workdir)
+
+        # choose the code alone under --at table=1, with mismatch off
+        if float(os.environ.get("SIGNOFF_TABLE", "0")):
+            if os.environ.get("SIGNOFF_SEED"):
+                sys.exit("vsw: the code choice runs with mismatch off; give signoff sim --samples 0")
+            code, measured = choose_code(bench)
+            figures = {"code": code, "code_vsw_mv": measured[code]}
+        else:
+            figures = signoff_run(bench)
     except SimulationError as error:
         sys.exit(f"vsw: {error}")
 

@@ -5,6 +5,64 @@ Each failure met while building caulkrail is kept here with its cause and
 its fix, block by block. Figures name the bench and corner that gave them,
 and all come from schematic runs.
 
+Detector
+--------
+
+Resistor trim against a high-pass at f0
+   With the high-pass corner moved to f0, the input resistance that the trim
+   array switched also set the corner, so V_SW went as
+   I_off·sqrt(R² + Xc²): the steps were uneven, the corner moved with the
+   code, and no code gave 4 mV steps around 30 mV. The array became one fixed
+   res_high_po and the offset current is trimmed instead, in 0.625 uA units
+   of separate lvt devices (4 units at code 0, 11 at code 7), which gives
+   3.84 mV a code at tt (``vsw``).
+
+Minimum lvt pfet length
+   An lvt pfet drawn at L = 0.15 um stopped ngspice with a model-name error.
+   The kit's shortest lvt pfet is 0.35 um.
+
+1 GHz gain without the trim switches
+   Removing the array's switch devices from node_a raised the high band's
+   1 GHz gain from 0.046 to 0.13 (``det_op``, tt), because their junctions
+   had made an unplanned low-pass. A pole in front of the gain stage brought
+   the linear 1 GHz margin at ff_cold from 3.8 to 6.4 dB but cost about 17
+   degrees at f0 at tt and 28 at ss_hot, so the level crossing came after
+   the phase event at the slow corners. The pole was removed: the level path
+   then leads the droop by 4.7 degrees at tt and lags it by 18.7 at ss_hot,
+   and ``false_trigger`` at ff_cold in the high band still counts no firing
+   with the linear margin at 0.6 dB, because the gain stage does not follow
+   1 GHz.
+
+Phase pole loaded by the phase inverter
+   A phase pole tapped from the first stage's output lagged 73 degrees in the
+   high band and 54 in the low band instead of about 35, because the
+   self-biased inverter's input resistance, Rfb/(1 + A), loads it and moves
+   with frequency and corner. The phase path taps the rail instead.
+
+Slow phase decision
+   A self-biased phase inverter at L = 1 um (7 uA) put det 4.9 ns after the
+   zero crossing in the low band. At 17 uA the first cut still took 1.16 ns
+   (``det_cmp``, tt), and the waveform showed why: its skewed second stage
+   tripped 0.3 V up the first stage's sinusoidal swing, which is about 40 mV
+   up the rail copy, so the event also moved with the ring's amplitude. The
+   second stage is now matched to the first and trips at its rest, a third
+   matched stage follows on the rail, and only the fourth is skewed, where
+   the signal already swings rail to rail. The inverter chain's own lag (44
+   degrees at 100 MHz at tt) now replaces the RC pole in the high band.
+
+Kick from det into the skewed node
+   With s4's pfet next to det in the output NOR, det's falling edge pulled
+   the weakly held s4 to -0.55 V through the pfet's gate-drain capacitance.
+   s4's pfet now sits at the rail end of the stack.
+
+Band-pass figure normalised by a misread gain
+   ``det_op`` normalises the band-pass by a DC gain taken from a 5 % step of
+   the reference current. That step also moves the quiet supply and the trip
+   point, so the gain reads 3.4 for a stage whose open-loop gain is 44, and
+   the band-pass figure is about 1.6 times the true gain. The figures are
+   kept as they are, for comparison with the earlier runs, and V_SW is
+   measured directly by ``vsw``.
+
 Delay line
 ----------
 
@@ -36,6 +94,23 @@ Stronger band gate
    A 4/8 um band gate brought the low-band edge mismatch to 4.6 % but
    lengthened the delay to 2.67 ns and raised the ff_cold high-band edge
    mismatch to 48 ps. The 2/4 um gate was kept.
+
+Timer removed, delay trim added
+   The minimum firing period is gone (see the second review, row 11). Both
+   bands now pass through the two starved stages, whose loads are the band
+   capacitor and a 3-bit delay trim of 17, 33 and 67 fF per stage. The first
+   cut drove every trim capacitor through the same small gate, and bit 2
+   added less delay than bits 0 and 1 together (0.63 against 0.66 ns,
+   ``chain`` at tt), because its gate's RC was comparable to the edge. Each
+   bit's gate now scales with its capacitor, and the steps are 0.24 to
+   0.28 ns over the range. The first cut also had the trim gates' polarity
+   swapped, so code 0 loaded every capacitor.
+
+Band-capacitor table beyond 11 um
+   ``make tables`` failed at a 12.5 um band capacitor, because the delay-line
+   deck's second det pulse at 11 ns came before the slow stage had passed the
+   first. The timer's second pulse is gone from the deck, and the table's
+   sweep no longer depends on it.
 
 Driver and switch
 -----------------
@@ -69,6 +144,18 @@ TG_m size
    load, since the lvt pfet is about 4.7 times weaker per um than the nfet
    at mid-rail at ss_cold. The settled fraction of the dump at 5 ns at
    ss_cold is still 0.966 in ``benches/boost.sp``.
+
+H after the whole low-band period
+   H now closes about 41 ns after the last firing (``driver``, tt; 28 ns at
+   ff_cold), longer than a low-band period at every corner, so a pair that
+   fires every cycle restores through P alone and H never steps the rail
+   inside the ring. The delay is five 26 um res_high_po segments into a 0.4
+   pF MIM.
+
+Restore through a kit resistor
+   P is now an 84 ohm res_generic_po (20/35 um) in series with an nfet of 48
+   um and a pfet of 160 um, each under 20 ohm at ss_hot, so the restore
+   spreads about +-15 % over corners instead of four times.
 
 Whole circuit
 -------------
@@ -138,6 +225,34 @@ Band capacitor of the period timer not emptied
    shorter period (13.1 ns against 14.9 ns). The band capacitor now has its
    own reset device, and 125 fF gives 19.3 ns at tt, 21.5 ns at ss_cold and
    16.5 ns at ff_cold.
+
+Loop model
+----------
+
+Calibration on the first circuit
+   ``model/calibration.py`` runs the loop model (``model/loop.py``) with the
+   first circuit's block figures: the band-pass phase at f0 from an AC run
+   of ``det_op``'s deck (33.6 degrees of lag at tt and 37.1 at ss_cold in
+   the high band), the comparator, delay-line and driver delays of
+   ``det_cmp``, ``delay_line`` and ``boost``, the minimum firing period,
+   and TG_m's resistance from ``tg_sweep``. It gives 8.46 dB (high band)
+   and 8.34 dB (low band) at tt and -1.67 dB (high band) at ss_cold,
+   against 7.14, 7.41 and -1.91 dB from the transistors (the first
+   circuit's sign-off run, schematic), so each agrees within 1.5 dB, the
+   high band at tt by the narrowest margin (+1.32 dB). The settled firings
+   land +1.8 to +1.9 ns after the switched rail's lowest point in the model
+   at tt against +1.29 ns on transistors.
+
+Restore modelled as a resistor
+   The first calibration gave 3.5 dB at tt in the high band, because the
+   model took the soft restore as 50 ohm with an 8 mA limit, so the pairs
+   were nearly full before H closed and the loop did not lock to the H
+   step. The pair's a node in the trough run at tt (200 to 216 ns) ramps
+   down at a constant 6.4 mA through P and is still at 0.2 V when H closes,
+   and that last step makes the next trough. With the restore limited to
+   6.4 mA the model locks as the circuit does. The model moves from 8.3 dB
+   to 3.6 dB between 6.4 and 7.5 mA, which shows how narrow the first
+   circuit's locking was.
 
 Top level and benches
 ---------------------

@@ -118,11 +118,96 @@ so.
      - ``tests/test_measure.py`` (a sine-phase start fails the check), and
        ``false_trigger`` in both bands at every corner.
 
-Second review
--------------
+Second review, after the first circuit
+--------------------------------------
 
-A second reading of the plan raised four more cases. Each is kept here with
-what was done about it.
+The first circuit's waveforms, netlists and benches were read, a behavioural
+loop estimate was run, and the revised plan was read once more by an
+independent reviewer. Rows 11 to 18 are that review's faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A minimum firing period from a C V/I timer races the resonance
+       period. It spread from 8.2 to 11.6 ns against 10 ns, so ss skipped
+       every other firing (-1.9 dB at ss_cold, high band) and ff_cold still
+       oscillated after the step (7 late firings).
+     - serious
+     - The timer is gone from the delay line. A firing's own dump and
+       restore are kept from starting the next one by the slow, resistive
+       restore and by the phase condition on det (rows 23 to 27).
+     - ``suppression``, ``step`` and ``trough`` at every corner in the
+       sign-off run, and ``model/loop.py`` (``refires``) before transistors.
+   * - 12
+     - The joining gate was on for about 2 ns, the restore began while the
+       rail was still low, and the H step about 6 ns later made the next
+       trough (trough run at tt, 200 to 216 ns).
+     - serious
+     - H now follows the restore only after about 37 ns with no firing, so
+       a pair that fires every cycle restores through P alone, and P is a
+       kit resistor of about 100 ohm in series with its device.
+     - The trough waveform at tt after the change, read and recorded in
+       ``doc/design_notes.rst``.
+   * - 13
+     - A level crossing moves with the ring's amplitude, by about 1.1 ns
+       between the full ring and the settled one, and the RC lead and
+       transistor chain move late at ss and early at ff.
+     - serious
+     - det also needs the phase path's condition, which times the first
+       firing on the ring's phase, and a 3-bit delay trim chosen for each
+       process corner (``benches/chain.py``) centres the chain.
+     - ``trough`` at every corner, first and settled firings; the
+       measurement's tests with gates 1 ns early and late on a clean trough.
+   * - 14
+     - At low V_SW a two-pair firing on a dying ring leaves a trough deeper
+       than V_SW, so the high band keeps firing after the step.
+     - serious
+     - Not fixed. The loop model reproduces it at 18 mV in the high band and
+       clears it with a second pair that restacks only above a fixed
+       threshold of about 33 mV; that threshold is not built.
+     - ``step`` in the low band at trim code 0 (row
+       ``loop_settling_low_code0``); the high band at the lowest code is
+       listed in ``signoff/pending``.
+   * - 15
+     - The 1 GHz budget used the old band-pass gain.
+     - moderate
+     - 60 mV·\|H(1 GHz)\| is budgeted against 18 mV·\|H(f0)\| at ff_cold on the
+       level path, which alone can fire on a quiet rail.
+     - ``false_trigger`` in both bands at every corner, and ``det_op``'s
+       1 GHz gain at ff_cold.
+   * - 16
+     - A resistor-spread dump thins the boost in the low band (56 % settled
+       in 4.5 ns at ss_hot).
+     - moderate
+     - The dump is not spread: TG_m joins the pair directly and only the
+       restore goes through a resistor.
+     - ``boost`` at every corner, which prints the settled fraction.
+   * - 17
+     - ``benches/runner.py`` rebuilt the sign-off tool's corner header, a
+       second copy that could drift.
+     - moderate
+     - Removed. ``make bench``, ``make trim-codes``, ``make tables`` and the
+       trim test run through ``signoff sim`` and read its run folders.
+     - ``make bench`` at tt gave 7.138 dB against the sign-off run's
+       7.14 dB before the loop change.
+   * - 18
+     - Header and footer copies made with m= share one mismatch draw.
+     - moderate
+     - The delay line's 15 header and 15 footer copies per stage and the
+       bias's hold capacitors are separate instances.
+     - ``delay_line`` under mismatch samples.
+
+Cases raised while building the first circuit
+---------------------------------------------
+
+A reading of the first circuit's benches raised four more cases.
 
 .. list-table::
    :header-rows: 1
@@ -133,19 +218,19 @@ what was done about it.
      - Severity
      - Fix
      - Covered by
-   * - 11
+   * - 19
      - In the low band at a low but legal V_SW (18 mV), one droop's dump
        and restore shift the ring by more than V_SW, so the damper could
        keep firing on a quiet rail.
      - serious if it holds
      - The low-band step is also run at trim code 0, the lowest V_SW the
        trim reaches (about 20 mV at tt, so 18 mV itself cannot be set).
-       The delay line holds each firing at least 19 ns (low band) after the
-       last, which stops a firing's own dump and restore from triggering
-       the next.
+       The first circuit held each firing at least 19 ns (low band) after
+       the last; that timer is gone (row 11), and the slow resistive
+       restore with no H step while firing takes its place.
      - ``step`` at ``trim_fixed=0`` in the low band at every corner (row
        ``loop_settling_low_code0``).
-   * - 12
+   * - 20
      - Settled firings measured against the held-passive twin's trough hide
        late switching, because late charge advances the switched rail's
        phase.
@@ -157,14 +242,14 @@ what was done about it.
        trough as 2 ns late. The twin is used for the first firing only.
      - ``tests/test_measure.py`` (a firing 34 degrees after its own trough
        reads +0.95 ns, a firing at a sawtooth's trough reads 0).
-   * - 13
+   * - 21
      - A band or trim change that waits for a sampled low fire can hang
        with en = 000 while a clock-locked load rings the rail.
      - serious
      - The control logic waits a fixed time longer than one low-band period
        plus the restore, instead of waiting for fire low.
      - Pending with the control logic.
-   * - 14
+   * - 22
      - Whole-circuit benches that choose their own trim code can pass at a
        code a trimmed part never has.
      - moderate
@@ -173,3 +258,144 @@ what was done about it.
        bands (``benches/trim_code.inc``, written by ``make trim-codes``).
      - ``tests/test_trim_code.py`` checks that the committed codes are the
        trim procedure's.
+
+Third review, the loop change
+-----------------------------
+
+The loop was changed after the loop model (``model/``) was calibrated on the
+first circuit. The change removes the minimum-period timer, lets the level
+comparator's high-pass sit at f0, adds a phase condition to det, adds a
+3-bit delay trim, restores each pair through about 100 ohm with no H step
+while it fires, and adds the pins dtrim0 to dtrim2. An independent reviewer
+read only the specification, the plan and the change, and worked each case
+by hand. Rows 23 to 27 are its faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A firing's own dump and restore could re-fire the detector half a
+       period later, since the timer that masked this is gone; worked by
+       hand, an isolated two-pair firing on a quiet rail reaches -53 mV of
+       filtered rail at +4.7 ns.
+     - serious
+     - Checked on the model before building: ``refires`` in
+       ``model/loop.py`` rings the rail to 1.1 and 3 times V_SW with a
+       band-centre burst and counts firings after it. None at V_SW of 24 to
+       42 mV in either band; at 18 mV in the high band two pairs keep
+       firing (22 late firings) unless the second pair restacks only above
+       a fixed 33 mV, which is not built.
+     - ``step`` at every corner, and at trim code 0 in both bands;
+       ``model/candidates.py``.
+   * - 24
+     - The chain's spread over corners (0.82 ns at ff_cold to 1.67 ns at
+       ss_cold, plus the filters' RC) is wider than the 2-bit trim first
+       proposed, and ss_hot was never run.
+     - serious
+     - The delay trim has 3 bits of about 0.27 ns (1.86 ns of range, high
+       band). Its code is chosen for each process corner from a run of the
+       whole chain (detector, delay line, driver, switch) on a band-centre
+       sine of the full ring's amplitude (``benches/chain.py``), aiming the
+       gates 0.2 ns before the trough.
+     - ``trough`` at every corner, including ss_hot.
+   * - 25
+     - With the high-pass at f0, 1 GHz immunity at ff_cold falls to about
+       -2 dB if the low-pass poles sit at 4·f0.
+     - serious
+     - The level path's 1 GHz margin is held at 6 dB or more at ff_cold in
+       both bands, with a third low-pass pole in the level path if needed.
+     - ``det_op`` (level-path gain at 1 GHz and f0) and ``false_trigger``
+       at every corner.
+   * - 26
+     - A restore set by transistor on-resistance spreads about four times
+       over corners (about 50 to 200 ohm).
+     - serious
+     - Each restore path is an 84 ohm res_generic_po in series with a
+       device of 20 ohm or less at ss_hot.
+     - ``suppression`` and ``step`` at every corner.
+   * - 27
+     - The phase path's self-biased inverter and its buffer sit at their
+       trip points on a quiet rail and draw class-A current.
+     - moderate
+     - The phase path is budgeted at 40 uA or less at tt.
+     - ``iq`` at tt and ``det_op``.
+
+Fourth review, the restore trim
+-------------------------------
+
+The first loop change, built and simulated on transistors, missed the
+high-band suppression at ss_hot, ss_cold and ff_cold. The loop model then
+showed that high-band suppression depends steeply on the restore's time
+constant, best near 5 ns at every corner, and transistor runs at ff_cold and
+ss_hot moved the way it predicted. The change proposed a 2-bit restore trim
+chosen for each process corner. An independent reviewer read the
+specification, the plan and both changes. Rows 28 to 34 are its faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The trim cannot close ss_hot: a 0.7 times resistor there gave only
+       4.13 dB, and ss_cold is near the best time constant already yet gives
+       3.58 dB, so the restore is not what limits the slow corners; the model
+       also missed the transistors by more than 1.5 dB at tt and ss_hot.
+     - serious
+     - Built for ff_cold and tt, where the runs show it working; the slow
+       corners stay open in ``signoff/pending`` with their figures and this
+       analysis.
+     - ``suppression`` at every corner in the sign-off run.
+   * - 29
+     - The low band is unmet at tt (5.91 dB) and ss_hot (5.70 dB) and the
+       trim does not address it; a per-band code was suggested.
+     - serious
+     - Not fixed. A 350 ohm low-band restore, which the model favoured, gave
+       4.46 dB at tt on transistors with the envelope still growing, and a
+       one-code lower V_SW gave 5.95 dB, so the low band stays open.
+     - ``suppression`` in the low band at every corner.
+   * - 30
+     - Temperature moves the time constant about +-8 %, more than the best
+       window, and the four codes are coarse (steps of 1.2 to 1.3 times).
+     - moderate
+     - The codes are spread to cover ff_cold to ss at the trim point
+       (132 to 71 ohm at tt, equal conductance steps); finer codes wait for
+       the slow-corner fix.
+     - ``restore`` (``make rtrim-codes``) and ``suppression`` at the hot and
+       cold corners.
+   * - 31
+     - The step's late firings at ss_cold and ff_cold are not addressed.
+     - moderate
+     - Not fixed by this change; listed with the step rows.
+     - ``step`` at every corner.
+   * - 32
+     - The stated range was wrong, and the fastest code can sit below the
+       cliff at ff_cold.
+     - minor
+     - The range is given correctly in the switch, and the procedure picks
+       code 0 (the longest) at ff.
+     - ``benches/rtrim_code.inc`` and its generator.
+   * - 33
+     - More P devices would load the driver's P gates and slow their
+       turn-off.
+     - minor
+     - The trimmed paths share the widths of the one P device (48 um nfet,
+       160 um pfet), so the driver sees the same gate load; the selects are
+       static devices.
+     - ``driver`` (break-before-make gaps) at every corner.
+   * - 34
+     - The time constant was to be read on node a alone, from a fixed start.
+     - minor
+     - ``benches/restore.py`` reads both a and b from their own starting
+       points and uses their mean.
+     - ``make rtrim-codes``.

@@ -4,7 +4,7 @@
 .subckt caulkrail_bias vdd vss ibias vbp vbn ioff
 
 * reference diode, also the footer gate (vbn) of the delay line
-* lvt, L = 1 um: gm/ID about 17 at 10 uA, V_GS 0.68 V at tt, 0.80 V at ss_cold
+* lvt, L = 1 um: gm/ID about 10 at 10 uA (5 uA/um), V_GS 0.68 V at tt, 0.72 V at ss_cold
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRvbn ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=3.5
 
@@ -20,7 +20,13 @@ XMoff ioff ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 * hold caps on the delay-line gates against switching kick-back
 * lvt, because a regular pfet sits near V_T at ss, -40 C and gives a third of the
 * capacitance there. 2.5 pF or more each, so an edge of the delay line moves vbn or
-* vbp by about 5 mV
-XCvbn vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vbp by about 5 mV. Four 10 x 10 gates each, drawn as four fingers
+XCvbn1 vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbn2 vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbn3 vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbn4 vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbp1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbp3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCvbp4 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

@@ -92,11 +92,18 @@ XMf2 sn hn f1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=16
 XMf3 sn s1b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMf4 sn hn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* H turn-on delay, about 6 ns at tt
-* 26 um of res_high_po (27 kohm at tt) into 0.2 pF of MIM gives about 4 ns to vdd/2, the slow gates after it the rest
-* the ph1b nfet empties d at once, so every restore waits the full delay
-XRd ph1 d vss sky130_fd_pr__res_high_po_0p35 l=26
-XCd d vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* H turn-on delay, about 41 ns at tt
+* H must wait longer than a low-band period (24.5 ns) at ff_cold, so that a
+* pair firing every cycle restores through P alone and H never makes a step
+* inside the ring. 130 um of res_high_po (135 kohm at tt) in five segments
+* into 0.4 pF of MIM gives about 41 ns from fire to hp at tt and 28 ns at ff_cold.
+* The ph1b nfet empties d at once, so each firing restarts the delay
+XRd1 ph1 d1r vss sky130_fd_pr__res_high_po_0p35 l=26
+XRd2 d1r d2r vss sky130_fd_pr__res_high_po_0p35 l=26
+XRd3 d2r d3r vss sky130_fd_pr__res_high_po_0p35 l=26
+XRd4 d3r d4r vss sky130_fd_pr__res_high_po_0p35 l=26
+XRd5 d4r d vss sky130_fd_pr__res_high_po_0p35 l=26
+XCd d vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMr1 d ph1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2 db d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr3 db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
 * caulkrail restack switch
-.subckt caulkrail_switch vdd vss a b sn sp pn pp hn hp
+.subckt caulkrail_switch vdd vss a b sn sp pn pp hn hp rtrim0 rtrim1
 
 * joining gate TG_m, a to b
 * lvt nfet carries the dump near mid-rail, 16 x 10 um gives 68 ohm with the pfet at vdd/2, ss_cold
@@ -8,14 +8,39 @@ XMsn a sn b vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=46.4 as=46.4 p
 * lvt pfet at its 0.35 um minimum covers the upper half, where the gate's worst is 285 ohm (0.57 vdd, ss_cold)
 XMsp a sp b vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* soft restore P, about 50 ohm near the rails
-* 16 um gives 49 ohm at tt, 76 ohm at ss_hot. The nfet saturates at about
-* 8 mA with 1 V across it, so the restore is slower than the resistance
-* suggests. 100 ohm left the pair half restored at each high-band firing,
-* and 30 ohm or less let the loop fire on alternate cycles
-XMpn a pn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 64 um gives 52 ohm at tt, 67 ohm at ss_cold
-XMpp b pp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* soft restore P, trimmed per process corner
+* The loop wants the restore's time constant R_P·C_d near 5 ns at every corner:
+* shorter, the restore's own droop makes an early trough; longer, the pair is
+* part-full at the next dump. Poly and MIM move together over corners, so a
+* fixed resistor spreads it 0.76 to 1.28 times, and rtrim picks one of four
+* resistances for each process corner: 132, 103, 85 and 71 ohm at tt (equal
+* conductance steps, 1/461 ohm for bit 0 and twice that for bit 1). Each path is
+* res_generic_po in series with its devices. The P devices share the 48 um
+* (nfet) and 160 um (pfet) of one restore device, so the driver sees the same gate
+* base path, 108 ohm of poly and 24 ohm of device at tt
+XRpa a ra sky130_fd_pr__res_generic_po w=20 l=44.8
+XMpn ra pn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XRpb rb b sky130_fd_pr__res_generic_po w=20 l=44.8
+XMpp rb pp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bit 0, 461 ohm: 281 ohm of poly, 120 ohm of P device, 60 ohm of select
+XRpa0 a ra0 sky130_fd_pr__res_generic_po w=2 l=11.7
+XMpn0 ra0 pn qa0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMqa0 qa0 rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRpb0 rb0 b sky130_fd_pr__res_generic_po w=2 l=11.7
+XMpp0 rb0 pp qb0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMqb0 qb0 rtrim0n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bit 1, 231 ohm: 141 ohm of poly, 60 ohm of P device, 30 ohm of select
+XRpa1 a ra1 sky130_fd_pr__res_generic_po w=4 l=11.7
+XMpn1 ra1 pn qa1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMqa1 qa1 rtrim1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRpb1 rb1 b sky130_fd_pr__res_generic_po w=4 l=11.7
+XMpp1 rb1 pp qb1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMqb1 qb1 rtrim1n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* trim inverses for the pfet selects, static
+XMi0n rtrim0n rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi0p rtrim0n rtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi1n rtrim1n rtrim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi1p rtrim1n rtrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold H, about 5 ohm near the rails (scaled from 10 um devices)
 * 160 um gives 4.9 ohm at tt, 7.6 ohm at ss_hot

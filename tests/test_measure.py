@@ -218,6 +218,50 @@ def test_trough_worst_is_picked_in_either_order(tmp_path, capsys):
         assert sum(1 for name, _ in printed if name == "error_ns") >= 9
 
 
+def damped_sine_troughs(first_offset, settled_offset, decay=200e-9, enable=60e-9, stop=300e-9):
+    """One damped sine on both rails, gates placed at known offsets from its lowest points."""
+    period = 1 / F_HIGH
+    omega = 2 * math.pi * F_HIGH
+    phase = 0.4
+    time = grid(stop, 5e-12)
+    ring = SUPPLY + damped(time, 0.05, decay, F_HIGH, phase)
+
+    # find the lowest points, at omega t + phase = pi - atan(1 / (omega decay)), just ahead of the cosine's
+    first_trough = (math.pi - math.atan(1 / (omega * decay)) - phase) / omega
+    troughs = [first_trough + k * period for k in range(int(stop / period) + 1)]
+    troughs = [t for t in troughs if enable < t < stop - period]
+    targets = [troughs[0] + first_offset] + [t + settled_offset for t in troughs[1:]]
+
+    # bring sn to 90 % on each target and sp to its 10 % a little before
+    edge = 100e-12
+    sn = pulse_train(time, [t - 0.9 * edge for t in targets], 3e-9, edge)
+    sp = SUPPLY - pulse_train(time, [t - 1.1 * edge for t in targets], 3e-9, edge)
+    waves = {"time": time, "v(rail)": ring, "v(twin)": ring.copy(), "sn": sn, "sp": sp,
+             "v(band)": np.full_like(time, SUPPLY)}
+    return waves, enable
+
+
+@pytest.mark.parametrize("offset", [-1e-9, 1e-9], ids=["early", "late"])
+def test_trough_first_firing_on_a_damped_sine(offset):
+    waves, enable = damped_sine_troughs(offset, 0.0)
+    errors = measure.trough_errors(waves, F_HIGH, enable)
+    assert errors[0][0] == "first"
+    print(f"first firing placed {1e9 * offset:+.1f} ns from the trough reads {1e9 * errors[0][2]:+.3f} ns")
+    assert errors[0][2] == pytest.approx(offset, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("offset", [-1e-9, 1e-9], ids=["early", "late"])
+def test_trough_settled_firings_on_a_damped_sine(offset):
+    waves, enable = damped_sine_troughs(0.0, offset)
+    errors = measure.trough_errors(waves, F_HIGH, enable)
+    settled = [error for kind, _, error in errors if kind == "settled"]
+    assert len(settled) >= 8
+    print(f"settled firings placed {1e9 * offset:+.1f} ns from their troughs read "
+          f"{1e9 * min(settled):+.3f} to {1e9 * max(settled):+.3f} ns")
+    for error in settled:
+        assert error == pytest.approx(offset, abs=0.1e-9)
+
+
 def test_trough_without_firing_fails():
     waves, enable = trough_waves(0.3e-9, -0.2e-9)
     waves["sn"] = np.zeros_like(waves["time"])

@@ -11,8 +11,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import vsw  # noqa: E402
 
-PROCESSES = (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff"))
-
 
 def committed_codes():
     text = (ROOT / "benches" / "trim_code.inc").read_text()
@@ -21,11 +19,15 @@ def committed_codes():
     return {process: int(code) for process, code in codes.items()}
 
 
-@pytest.mark.parametrize("corner,process", PROCESSES)
-def test_committed_code_is_the_procedure_choice(tmp_path, corner, process):
-    header, netlist = vsw.standalone_files(corner, 1, False, tmp_path)
-    print(f"trim procedure at process {process}", flush=True)
-    code, measured = vsw.choose_code(vsw.Bench(header, netlist, tmp_path))
-    assert committed_codes()[process] == code, (
-        f"benches/trim_code.inc holds {committed_codes()[process]} for {process}, the procedure "
-        f"chooses {code} ({measured}); run make trim-codes")
+@pytest.fixture(scope="module")
+def chosen_codes(tmp_path_factory):
+    print("trim procedure at each process corner, through signoff sim", flush=True)
+    return vsw.table_codes(tmp_path_factory.mktemp("trim"))
+
+
+@pytest.mark.parametrize("process", [process for _, process in vsw.TABLE_CORNERS])
+def test_committed_code_is_the_procedure_choice(chosen_codes, process):
+    committed = committed_codes()[process]
+    assert committed == chosen_codes[process], (
+        f"benches/trim_code.inc holds {committed} for {process}, the procedure "
+        f"chooses {chosen_codes[process]}; run make trim-codes")

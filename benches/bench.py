@@ -18,7 +18,7 @@ BANDS = {"high": 1, "low": 0}
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
-def plot(folder, band_name, corner, figures, out):
+def plot(folder, band_name, corner, figures, netlists, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -30,7 +30,8 @@ def plot(folder, band_name, corner, figures, out):
     axis.plot(time, waves["v(rail)"], color="tab:blue", linewidth=0.8, label="switched")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("die rail (V)")
-    axis.set_title(f"{band_name} band, {corner}: suppression {figures['supp_db']:.1f} dB (schematic)")
+    axis.set_title(f"{band_name} band, {corner}: suppression {figures['supp_db']:.1f} dB", fontsize=11)
+    axis.text(0.01, 0.02, netlists, transform=axis.transAxes, fontsize=7, color="0.3")
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -48,9 +49,11 @@ def simulate(band, corner, temp):
     # put this interpreter's folder first, since the post script needs numpy
     path = str(Path(sys.executable).parent) + os.pathsep + os.environ.get("PATH", "")
     try:
-        done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PATH=path))
+        done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PATH=path),
+                              capture_output=True, text=True)
     except FileNotFoundError:
         sys.exit("bench: the signoff command is not on the PATH")
+    print(done.stdout + done.stderr, end="", flush=True)
 
     # accept exit 1, which a missed row also gives; a failed run is caught below
     if done.returncode not in (0, 1):
@@ -73,7 +76,11 @@ def simulate(band, corner, temp):
         measured = [row for row in csv.DictReader(stream) if row["where"] == where]
     if not measured:
         sys.exit(f"bench: the run at {where} failed; see {(folder / 'run.log').relative_to(ROOT)}")
-    return folder
+
+    # signoff names the blocks it simulated from their schematics; the rest are extracted
+    found = re.search(r"Schematic of ([\w, ]+);", done.stdout + done.stderr)
+    netlists = f"schematic {found.group(1)}, the rest extracted" if found else "extracted"
+    return folder, netlists
 
 
 def main():
@@ -88,7 +95,7 @@ def main():
         sys.exit(f"bench: unknown corner '{args.corner}'; valid corners: {', '.join(CORNERS)}")
 
     print(f"simulating the {args.band} band at {args.corner}", flush=True)
-    folder = simulate(BANDS[args.band], args.corner, args.temp)
+    folder, netlists = simulate(BANDS[args.band], args.corner, args.temp)
     print(f"measuring in {folder.relative_to(ROOT)}", flush=True)
     try:
         figures = dict(measure.measure("suppression", folder))
@@ -100,7 +107,7 @@ def main():
     tag = f"{args.band}_{args.corner}" + (f"_{args.temp:g}C" if args.temp is not None else "")
     out = ROOT / "build" / "bench" / f"suppression_{tag}.png"
     out.parent.mkdir(parents=True, exist_ok=True)
-    plot(folder, args.band, args.corner, figures, out)
+    plot(folder, args.band, args.corner, figures, netlists, out)
     print(f"plot: {out.relative_to(ROOT)}")
 
 

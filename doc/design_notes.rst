@@ -226,6 +226,58 @@ Band capacitor of the period timer not emptied
    own reset device, and 125 fF gives 19.3 ns at tt, 21.5 ns at ss_cold and
    16.5 ns at ff_cold.
 
+Loop change at the corners
+   With the timer gone, the phase condition on det, the delay trim and a
+   fixed 84 ohm restore, the first sign-off run gave 6.23 dB (tt), 2.65 dB
+   (ss_hot), 3.58 dB (ss_cold) and 2.95 dB (ff_cold) in the high band and
+   5.91 to 6.61 dB in the low band, with every trough error within -0.28 to
+   +0.94 ns (schematic, bias and driver extracted). At ff_cold the firings
+   came at irregular intervals (7.5 to 12 ns): the fast restore drew the
+   pairs' charge within about 3.6 ns of the dump and made an early trough of
+   its own. The loop model, given the same block figures, gave 7.79, 5.13
+   and 2.96 dB and showed the high band's suppression falling off a cliff
+   when the restore's time constant drops under about 4.5 ns. A 1.4 times
+   longer restore resistor gave 6.86 dB at ff_cold on transistors, and a 0.7
+   times one gave 4.13 dB at ss_hot, so the restore became a 2-bit trim
+   chosen for each process corner (``benches/restore.py``, target 5.3 ns as
+   it measures). The next sign-off run gave 6.67 (tt), 3.86 (ss_hot), 5.02
+   (ss_cold) and 7.47 dB (ff_cold) in the high band, 6.05 to 7.08 dB in the
+   low band, and trough errors within -0.25 to +0.52 ns.
+
+Slow corners in the high band
+   At ss_hot the joining gate stays on about 3 ns, because TG_m's 44 ohm
+   near mid-rail spreads the dump and the level comparator releases only once
+   the rail has risen, so the restore begins near the crest and runs into the
+   falling half (trough run at ss_hot, 230 to 280 ns). Three changes were
+   tried there on transistors, each alone: TG_m twice as wide gave 4.16 dB,
+   the restore resistor at 0.7 times gave 4.13 dB, and twice the starved
+   current in the delay line (0.07 ns less delay) gave 4.68 dB (schematic),
+   against 3.86 dB as built. None reaches 6 dB, and the high band at ss_hot
+   and ss_cold stays open with the late firings there after the step (12 and
+   13).
+
+Low band at tt
+   The low band at tt fired on every other cycle and gave 5.91 dB (fixed
+   restore). Two pairs in the low band gave 5.47 dB, one V_SW code lower gave
+   5.95 dB, and a 350 ohm restore, which the loop model favoured (9.5 dB),
+   gave 4.46 dB with the envelope still growing 47 % over the window, so the
+   model's low band is not trusted for the restore. With the restore trim
+   the low band at tt reads 6.05 dB.
+
+High band at the lowest code
+   At trim code 0 (V_SW about 13 mV) the high band keeps firing after the
+   step: 15, 16 and 13 late firings at tt, ff_cold and ss_hot (``step`` with
+   ``trim_fixed=0``, schematic detector). Two pairs move the rail about
+   53 mV, more than twice V_SW, so a firing on a ring near threshold leaves a
+   ring above it. The loop model clears it with a second pair that restacks
+   only above a fixed 33 mV, which is not built.
+
+A ramp that never fires
+   With the planted offset fault, V_SW rose past the first ramp and the vsw
+   deck's measure of the first full pulse failed, which voided the run
+   instead of widening the ramp, so the fault was not caught. The deck now
+   measures the pulse only when det reaches 90 % of the rail at all.
+
 Loop model
 ----------
 

@@ -352,17 +352,19 @@ specification, the plan and both changes. Rows 28 to 34 are its faults.
        3.58 dB, so the restore is not what limits the slow corners; the model
        also missed the transistors by more than 1.5 dB at tt and ss_hot.
      - serious
-     - Built for ff_cold and tt, where the runs show it working; the slow
-       corners stay open in ``signoff/pending`` with their figures and this
-       analysis.
+     - Built: the high band rose from 6.23 to 6.67 dB at tt, 2.95 to 7.47 dB
+       at ff_cold, 3.58 to 5.02 dB at ss_cold and 2.65 to 3.86 dB at ss_hot
+       (sign-off runs). The slow corners stay open in ``signoff/pending``
+       with their figures and the three changes tried there.
      - ``suppression`` at every corner in the sign-off run.
    * - 29
      - The low band is unmet at tt (5.91 dB) and ss_hot (5.70 dB) and the
        trim does not address it; a per-band code was suggested.
      - serious
-     - Not fixed. A 350 ohm low-band restore, which the model favoured, gave
-       4.46 dB at tt on transistors with the envelope still growing, and a
-       one-code lower V_SW gave 5.95 dB, so the low band stays open.
+     - No per-band code. A 350 ohm low-band restore, which the model
+       favoured, gave 4.46 dB at tt with the envelope still growing, and one
+       V_SW code lower gave 5.95 dB; with the restore trim as built the low
+       band reads 6.05 dB at tt and 6.31 to 7.08 dB at the other corners.
      - ``suppression`` in the low band at every corner.
    * - 30
      - Temperature moves the time constant about +-8 %, more than the best
@@ -376,7 +378,8 @@ specification, the plan and both changes. Rows 28 to 34 are its faults.
    * - 31
      - The step's late firings at ss_cold and ff_cold are not addressed.
      - moderate
-     - Not fixed by this change; listed with the step rows.
+     - The late firings at ff_cold are gone with the trim (15 to 0); those
+       at ss_hot (12) and ss_cold (13) stay open in ``signoff/pending``.
      - ``step`` at every corner.
    * - 32
      - The stated range was wrong, and the fastest code can sit below the

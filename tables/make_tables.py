@@ -198,18 +198,24 @@ def gm_id_part(corner, probes, run):
 # starved inverter
 
 def stage_devices():
-    """Take the first stage of the delay line, so the table follows its sizes."""
+    """Take the first stage of the delay line, so the table follows its sizes.
+
+    The header and footer are separate copies of one unit (XMh1_1 and so on);
+    the table sweeps their number as a copy ratio on the unit.
+    """
     text = (SPICE / "caulkrail_delay.sp").read_text()
     found = {}
-    for name in ("XMh1", "XMp1", "XMn1", "XMf1"):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+)\s+(.*)$", text, re.M)
+    for name, label in (("XMh1", "XMh1_1"), ("XMp1", "XMp1"), ("XMn1", "XMn1"), ("XMf1", "XMf1_1")):
+        match = re.search(rf"^{label}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+)\s+(.*)$", text, re.M)
         if not match:
-            raise TableError(f"no {name} in spice/caulkrail_delay.sp")
-        found[name] = (match.group(1), match.group(2))
-    for name in ("XMh1", "XMf1"):
-        model, params = found[name]
-        if not re.search(r"\bm=\d+", params):
-            raise TableError(f"{name} in spice/caulkrail_delay.sp has no m= copy ratio")
+            raise TableError(f"no {label} in spice/caulkrail_delay.sp")
+        params = match.group(2)
+        if name in ("XMh1", "XMf1"):
+            copies = len(re.findall(rf"^{name}_\d+\s", text, re.M))
+            if copies < 2:
+                raise TableError(f"spice/caulkrail_delay.sp has {copies} copies of {name}")
+            params = f"{params} m={copies}"
+        found[name] = (match.group(1), params)
     return found
 
 

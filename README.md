@@ -1,58 +1,90 @@
 # caulkrail
 
-caulkrail is a switched-decoupling-capacitor resonance damper for a processor die on SKY130, delivered as analog IP. Six 50 pF MIM capacitors sit across the die rail as three pairs of ordinary decap. When the rail droops past a threshold V_SW (30 mV after trim), each enabled pair is restacked from parallel into series, which dumps about 45 pC into the rail where passive decap would give 5 pC. When the detector releases, the pair returns to parallel near the overshoot and recharges from the rail. Only the two middle nodes of a pair move, so no node leaves the rails. The technique follows J. Gu, H. Eom and C. H. Kim, "On-Chip Supply Noise Regulation Using a Low-Power Digital Switched Decoupling Capacitor Circuit" (IEEE Journal of Solid-State Circuits, 2009), Section II.
+caulkrail is a switched-decoupling-capacitor resonance damper for a processor die on SKY130, delivered as analog IP. Six 50 pF MIM capacitors sit across the die rail as three pairs of ordinary decap. When the rail droops past a threshold V_SW (30 mV after trim), each enabled pair is restacked from parallel into series, which dumps about 45 pC into the rail where passive decap would give 5 pC. When the detector releases, the pair returns to parallel and recharges from the rail through a trimmed resistor. Only the two middle nodes of a pair move, so no node leaves the rails. The technique follows J. Gu, H. Eom and C. H. Kim, "On-Chip Supply Noise Regulation Using a Low-Power Digital Switched Decoupling Capacitor Circuit" (IEEE Journal of Solid-State Circuits, 2009), Section II.
 
 ```
  vdd (die rail) ──┬──────────────────────────────────────────────────┬────────────┐
                   │                                                  │  3 pairs   │
             ┌─────┴──────┐ det ┌───────┐ fire ┌───────────┐ P,H,S ┌──┴──────┐  C1 │
             │ detector   ├────►│ delay ├─────►│ driver ×3 ├──────►│switch×3 ├──┤  │ a
-            │ band-pass, │     │ line  │      │ en latch, │       │ a-vss   │     │
-            │ trim, cmp  │     └───▲───┘      │ non-      │       │ b-vdd   │  C2 │ b
-            └──▲──▲──────┘     vbp │ vbn      │ overlap   │       │ a-b     ├──┤  │
-          trim │  │ ioff     ┌─────┴─┐        └──▲────────┘       └─────────┘   vss
-               │  └──────────┤ bias  │◄─ ibias   │ en[2:0]
+            │ level AND  │     │ line  │      │ en latch, │       │ a-vss   │     │
+            │ phase, trim│     │ dtrim │      │ non-      │       │ b-vdd   │  C2 │ b
+            └──▲──▲──────┘     └───▲───┘      │ overlap   │       │ a-b     ├──┤  │
+          trim │  │ ioff     ┌─────┴─┐ vbp,vbn└──▲────────┘       └──▲──────┘   vss
+               │  └──────────┤ bias  │◄─ ibias   │ en[2:0]            │ rtrim[1:0]
              band            └───────┘
 ```
 
-## Results at the typical corner
+## Results at every corner
 
-Every figure below comes from the schematic of each block (hand-written SPICE in `spice/`, with junction areas and estimated wiring), simulated in ngspice at tt, 1.8 V, 27 C by a sign-off run of `signoff/caulkrail.toml` on the circuit as committed, with the bench named in the last column. No layout is drawn yet, so no figure is extracted.
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml` on the circuit as committed, simulated in ngspice. The bias, delay line and drivers are drawn, and every whole-circuit bench simulates their C-only extraction. The detector is not drawn yet, so it is simulated from its schematic with junction areas and estimated wiring, and the switches and MIM array sit outside the core with the top level's estimated wiring. Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it.
 
-| Figure | Specification | Result at tt | Met at tt | Bench |
-|---|---|---|---|---|
-| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 7.14 dB | yes | `benches/suppression.sp` |
-| Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 7.41 dB | yes | `benches/suppression.sp` |
-| Trimmed V_SW over supply, temperature and both bands, nominal | 18 to 42 mV | 26.3 to 38.7 mV | yes | `benches/vsw.py` |
-| The same, mean and 3 sigma of 16 mismatch samples | 18 to 42 mV | 21.0 to 42.4 mV | no | `benches/vsw.py` |
-| Charge boost at 50 mV | 5 or more | 8.67 | yes | `benches/boost.sp` |
-| Joining gates against the trough, first firing | within 0.8 ns | -0.001 ns | yes | `benches/trough.sp` |
-| Joining gates against the trough, settled firings | within 0.8 ns | +1.28 to +1.29 ns | no | `benches/trough.sp` |
-| False triggers, 1 GHz 60 mV sine, high and low band | none | 0 and 0 | yes | `benches/false_trigger.sp` |
-| Quiescent current, reference included | 400 uA or less | 169 uA | yes | `benches/iq.sp` |
-| Phase margin of the first stage | 60 degrees or more | 100 degrees | yes | `benches/stability.sp` |
-| Late firings after a 60 mA step, high and low band | none | 0 and 0 | yes | `benches/step.sp` |
-| Late firings after the step, low band, trim code 0 | none | 6 | no | `benches/step.sp` |
-| Start-up after a 1 us supply ramp | 2000 ns or less | 56 ns | yes | `benches/startup.sp` |
+| Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 6.67 dB | **3.86 dB** | **5.02 dB** | 7.47 dB |
+| Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 6.05 dB | 6.41 dB | 7.08 dB | 6.31 dB |
+| Trimmed V_SW over supply, temperature and both bands, nominal | 18 to 42 mV | 29.5 to 36.3 mV | 27.5 to 35.1 mV | 27.5 to 35.1 mV | 28.7 to 34.3 mV |
+| The same, mean and 3 sigma of 16 mismatch samples (tt) | 18 to 42 mV | 25.0 to 40.6 mV | | | |
+| Untrimmed V_SW at the middle code, 27 C, 1.8 V (reported) | | 27.9 mV, 3 sigma 23.8 mV | | | |
+| Charge boost at 50 mV | 5 or more | 8.58 | 7.71 | 7.57 | 9.32 |
+| Joining gates against the trough, first and settled firings | within 0.8 ns | -0.20 to +0.10 ns | +0.31 to +0.52 ns | +0.34 to +0.44 ns | -0.25 to +0.08 ns |
+| False triggers, 1 GHz 60 mV sine, high and low band | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| Quiescent current, reference included | 400 uA or less | 217 uA | | | |
+| Phase margin of the first stage | 60 degrees or more | 98 deg | 104 deg | 96 deg | 97 deg |
+| Late firings after a 60 mA step, high band | none | 0 | **12** | **13** | 0 |
+| Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| Start-up after a 1 us supply ramp | 2000 ns or less | 57 ns | 74 ns | 74 ns | 40 ns |
+
+Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. These rows, and every part of the specification that is not built yet (the model's block parameters and agreement rows, the control logic and its flow, the detector's layout, the datasheet and two planted faults), are listed with their figures in `signoff/pending`, which CI prints.
 
 ![High band at tt](doc/suppression_high_tt.png)
 
 ![Low band at tt](doc/suppression_low_tt.png)
 
-The plots are the die rail of `make bench` at tt, switched against the same decap held passive (schematic). The same sign-off run covers ss_hot, ss_cold and ff_cold. There the damper is not yet right: suppression is -1.9 dB (ss_cold) to 4.1 dB (ff_cold) in the high band and 2.8 dB (ss_hot) to 7.9 dB (ff_cold) in the low band, the settled firings land up to 3.9 ns late at ss_cold, and the high band fires 7 times late after the step at ff_cold. Those rows, and every part of the specification that is not built yet (the model, the control logic, the layout, the planted faults), are listed with their figures in `signoff/pending`, which CI prints.
+The plots are the die rail of `make bench` at tt, switched against the same decap held passive.
+
+## Layout
+
+The bias, delay line and driver are drawn with gdstk by one script each in `layout/`, and each passes Magic and KLayout DRC, netgen LVS and C-only extraction in a configuration of its own (`signoff/caulkrail_bias.toml`, `caulkrail_delay.toml`, `caulkrail_driver.toml`), with one row on that block alone.
+
+| Block | Size | Wiring capacitance | Own row |
+|---|---|---|---|
+| caulkrail_bias | 47.8 x 29.9 um | 115 fF | offset current into the detector, 9.4 to 10.6 uA |
+| caulkrail_delay | 55.6 x 57.6 um | 365 fF | det to fire at delay code 0, high band, 0.6 ns or less |
+| caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less |
+
+![Bias layout](doc/layout_caulkrail_bias.png)
+
+![Delay line layout](doc/layout_caulkrail_delay.png)
+
+![Driver layout](doc/layout_caulkrail_driver.png)
 
 ## Setting up and running
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3 with venv, and the `signoff` command, which this project uses as its sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with venv, and the `signoff` command, which this project uses as its sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
 Two commands do the whole set-up and run on a fresh machine:
 
 ```
 make bench BAND=high CORNER=tt     # whole circuit on the rail network, prints the suppression
-make test                          # the measurement tests, then signoff run on each configuration
+make test                          # draws the layout, runs the tests, then signoff run on each configuration
 ```
 
-`make bench` takes `BAND=high|low`, `CORNER=tt|ss_hot|ss_cold|ff_cold` and optionally `TEMP=` in degrees C. It writes the run to `build/bench/` and a plot of the switched and held-passive rails to `build/bench/suppression_BAND_CORNER.png`. Both targets first install the Python packages of `requirements.txt` into `build/venv`. `make tables` writes the gm/ID, starved-stage delay and joining-gate conductance tables used for sizing to `build/tables/`. `make trim-codes` reruns the trim procedure at each process corner and rewrites `benches/trim_code.inc`.
+`make bench` takes `BAND=high|low`, `CORNER=tt|ss_hot|ss_cold|ff_cold` and optionally `TEMP=` in degrees C. It runs the suppression deck through `signoff sim`, which leaves the deck, log and waveforms in `build/signoff/caulkrail.sim.suppression/spec/suppression/CORNER_band_B/`, and writes a plot of the switched and held-passive rails to `build/bench/suppression_BAND_CORNER.png`. Every target first installs the Python packages of `requirements.txt` into `build/venv`.
+
+| Target | What it does |
+|---|---|
+| `make gds` | draws each block that has a script in `layout/` into `build/layout/` |
+| `make layout` | draws, then runs `signoff run` on each drawn block's own configuration (DRC, LVS, extraction and its row) |
+| `make layout-plots` | writes the layout pictures in `doc/` |
+| `make trim-codes` | chooses the V_SW code at each process corner and rewrites `benches/trim_code.inc` |
+| `make dtrim-codes` | chooses the delay code at each process corner and rewrites `benches/dtrim_code.inc` |
+| `make rtrim-codes` | chooses the restore code at each process corner and rewrites `benches/rtrim_code.inc` |
+| `make model` | runs the loop model's calibration on the first circuit and its candidate loops, into `build/model/` |
+| `make crossings` | runs each block bench at the crossing corners and rewrites `doc/crossings.rst` |
+| `make tables` | writes the gm/ID, starved-stage delay, joining-gate conductance and band-capacitor tables used for sizing to `build/tables/` |
+
+The three trim procedures run at 27 C and 1.8 V with mismatch off, through `signoff sim` at the corners tt, ss_hot and ff_cold, whose models stand for the processes tt, ss and ff.
 
 ## Operation
 
@@ -62,36 +94,48 @@ make test                          # the measurement tests, then signoff run on 
 | ibias | input | 10 uA reference current into the bias block |
 | band | input | 1 for the high band (near 100 MHz), 0 for the low band (near 41 MHz) |
 | en0, en1, en2 | input | enable of each pair; a change is latched only while the pair is idle |
-| trim0, trim1, trim2 | input | V_SW trim code, about 4 mV a step |
+| trim0, trim1, trim2 | input | V_SW trim code, about 3.8 mV a step |
+| dtrim0, dtrim1, dtrim2 | input | delay trim code, about 0.27 ns a step from the comparators to the joining gates |
+| rtrim0, rtrim1 | input | restore trim code: 132, 103, 85 or 71 ohm at tt from each moving node to its rail |
 | fire | output | high while a droop is being damped |
 
-Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedure selects on the nominal circuit are in `benches/trim_code.inc`, and every whole-circuit bench uses the code of its own process corner.
+Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 3) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`).
 
-The detector band-passes the rail, removes DC with a high-pass near 5 MHz and rejects gigahertz noise with two low-pass poles. A 5 uA offset current through the trim array at the input of a resistive-feedback inverter sets V_SW, and a matched inverter decides. The delay line passes det straight through in the high band and through two current-starved stages (2.3 ns) in the low band. It also holds a new firing until about 9.8 ns (high band) or 19.5 ns (low band) after the last one started (at tt), which keeps one firing's own dump and restore from triggering the next. Each driver joins its pair through an lvt transmission gate in S, restores through about 50 ohm in P and holds through about 5 ohm in H, which follows P by about 6 ns.
+The detector has two paths. The level path band-passes the rail, with a high-pass at the band's resonance and low-pass poles from the rail filter and the first stage, and a trimmed offset current at the input of a resistive-feedback inverter sets V_SW, so a matched inverter trips when the rail droops past V_SW. The phase path AC-couples a copy of the rail into a self-biased inverter and two matched stages, whose zero crossing leads the trough by about 1.3 ns at tt (high band) at any ring amplitude. det rises when both agree, so a large ring is timed on its phase and a small one on its level. The delay line passes det through two current-starved stages whose load is set by band and by the delay trim. Each driver joins its pair through an lvt transmission gate in S, restores through P, a poly resistor set by the restore trim, and closes the 5 ohm hold H only after about 41 ns without a firing, so a pair that fires every cycle restores through P alone.
 
 ## Block benches
 
-Each block has a bench of its own that runs at any corner (`signoff sim signoff/caulkrail.toml BENCH --corner CORNER`, with `--at band=0` for the low band). These figures are from such runs at tt on the schematic. The benches feed no row yet.
+Each block has a bench of its own that runs at any corner (`signoff sim signoff/caulkrail.toml BENCH --corner CORNER`, with `--at band=0` for the low band). These figures are from such runs at tt on the schematic (`make crossings`, whose tables in `doc/crossings.rst` also give every figure at the crossing corners). Only the drawn blocks' benches feed rows, in their own configurations.
 
 | Bench | Figure | High band | Low band |
 |---|---|---|---|
-| `det_op` | detector current (first stage, gain stage, buffer) | 88, 50 and 0.3 uA | same |
-| `det_op` | first stage Vgs - Vth, nfet and pfet | 0.34 and 0.47 V | same |
-| `det_op` | quiet-supply drop | 26.5 mV | same |
-| `det_op` | first-stage transimpedance at band centre, and its -3 dB frequency | 12.4 kohm, 237 MHz | 11.8 kohm, 104 MHz |
-| `det_op` | band-pass gain at band centre, and at 1 GHz | 1.00, 0.046 | 0.87, 0.021 |
-| `det_cmp` | comparator delay at 54 mV/ns (high) and 22 mV/ns (low) | 0.53 ns | 0.76 ns |
-| `delay_line` | det to fire, rising and falling edge | 0.32 and 0.28 ns | 2.29 and 2.31 ns |
-| `delay_line` | minimum firing period | 9.8 ns | 19.5 ns |
+| `det_op` | detector current (first stage, gain stage, phase path, in all) | 86, 49, 53 and 189 uA | same |
+| `det_op` | quiet-supply drop | 32.9 mV | same |
+| `det_op` | level path against the droop at band centre, and the phase path's second stage against the rail | 4.7 degrees ahead, 43.7 behind | 14.8 ahead, 34.9 behind |
+| `det_op` | linear 1 GHz margin of the level path, 60 mV at 1 GHz against 18 mV at band centre | 6.3 dB | 14.6 dB |
+| `det_cmp` | level crossing to det, and the phase path's zero crossing to det | 0.52 and 1.28 ns | 0.67 and 1.23 ns |
+| `det_cmp` | det ahead of the trough on a 91 mV ring | 1.34 ns | 3.84 ns |
+| `det_cmp` | phase event ahead of the trough on 20 and 100 mV rings | 1.14 and 1.49 ns | 3.54 and 4.00 ns |
+| `delay_line` | det to fire at delay code 0, rising and falling edge | 0.41 and 0.43 ns | 2.22 and 2.20 ns |
+| `chain` | joining gates against the trough of a 97 mV band-centre sine, delay codes 0 to 7 | -0.55 to +1.37 ns | |
+| `restore` | restore time constant on a and b, restore codes 0 to 3 | 7.0 to 4.0 ns | |
 | `tg_sweep` | TG_m resistance at 0, Vdd/4 and Vdd/2 | 4.5, 6.4 and 17.4 ohm | |
 | `boost` | fire to joining gates at 90 % | 0.31 ns | |
+| `driver` | fire to joining gates at 90 %, and H after the last firing | 0.30 ns, 40.7 ns | |
 | `bias_op` | offset current into the detector | 10.4 uA | |
 
 ## Sign-off
 
-`signoff/caulkrail.toml` holds every locked row of the specification (`signoff/caulkrail.limits.toml`, an exact copy of the locked file) and the benches that feed them. It is of kind `models`: the rows judge transistor-level benches run on the schematic of each block in `spice/`. It adds its own rows: the suppression deck reads 0 dB with fire held low on both networks (`suppression_null`), and the low-band load step must also settle at trim code 0, the lowest V_SW (`loop_settling_low_code0`).
+`signoff/caulkrail.toml` holds every locked row of the specification (`signoff/caulkrail.limits.toml`, an exact copy of the locked file) and the benches that feed them. It is of kind `models`: the rows judge transistor-level benches on the extracted bias, delay line and drivers and on the schematic of the detector and switches. It adds its own rows: the suppression deck reads 0 dB with fire held low on both networks (`suppression_null`), and the low-band load step must also settle at trim code 0, the lowest V_SW (`loop_settling_low_code0`). Each drawn block has a configuration of kind `analog` of its own, with DRC, LVS, extraction and one row.
 
-`make test` runs pytest on `tests/` and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and runs `make test`.
+Two planted faults check the checks. Each is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| one always-on unit of the detector's offset current at a tenth of its length | `tests/faults/offset_unit_length.patch` | `vsw_max` (62.7 to 68.1 mV) |
+| the contact that makes the bias's reference a diode left out of the layout | `tests/faults/bias_diode_contact.patch` | LVS of `caulkrail_bias` |
+
+`make test` draws the layout, runs pytest on `tests/` and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and runs `make test`.
 
 ## Run time
 
@@ -112,5 +156,7 @@ One whole-circuit suppression run at ss_cold, timed alone with one other simulat
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan before design, with the fix and the run that covers each.
-- `doc/design_notes.rst`: each design failure met while building, with cause and fix.
+- `doc/design_review.rst`: the faults found in the plan before design and in each later change of the architecture, with the fix and the run that covers each.
+- `doc/design_notes.rst`: each design failure met while building, with cause and fix, and the loop model's calibration.
+- `doc/crossings.rst`: every block bench's figures at the crossing corners (generated by `make crossings`).
+- `model/`: the loop model (`loop.py`), its calibration on the first circuit (`calibration.py`) and the candidate loops it compared (`candidates.py`).

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import vsw  # noqa: E402
+import trim_table  # noqa: E402
 
 
 def committed_codes():
@@ -22,10 +22,10 @@ def committed_codes():
 @pytest.fixture(scope="module")
 def chosen_codes(tmp_path_factory):
     print("trim procedure at each process corner, through signoff sim", flush=True)
-    return vsw.table_codes(tmp_path_factory.mktemp("trim"))
+    return trim_table.table_codes("vsw", tmp_path_factory.mktemp("trim"))
 
 
-@pytest.mark.parametrize("process", [process for _, process in vsw.TABLE_CORNERS])
+@pytest.mark.parametrize("process", [process for _, process in trim_table.TABLE_CORNERS])
 def test_committed_code_is_the_procedure_choice(chosen_codes, process):
     committed = committed_codes()[process]
     assert committed == chosen_codes[process], (

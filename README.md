@@ -17,7 +17,7 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
 
 ## Results at every corner
 
-Every figure below comes from one sign-off run of `signoff/caulkrail.toml` on the circuit as committed, simulated in ngspice. The bias, delay line and drivers are drawn, and every whole-circuit bench simulates their C-only extraction. The detector is not drawn yet, so it is simulated from its schematic with junction areas and estimated wiring, and the switches and MIM array sit outside the core with the top level's estimated wiring. Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it.
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas, estimated wiring) and the switches and MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml` on th
 | Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | Start-up after a 1 us supply ramp | 2000 ns or less | 57 ns | 74 ns | 74 ns | 40 ns |
 
-Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. These rows, and every part of the specification that is not built yet (the model's block parameters and agreement rows, the control logic and its flow, the detector's layout, the datasheet and two planted faults), are listed with their figures in `signoff/pending`, which CI prints.
+Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. These rows, and every part of the specification that is not built yet (the model's block parameters and agreement rows, the control logic and its flow, the detector's extraction in the whole-circuit benches, the datasheet and two planted faults), are listed with their figures in `signoff/pending`, which CI prints.
 
 ![High band at tt](doc/suppression_high_tt.png)
 
@@ -45,19 +45,24 @@ The plots are the die rail of `make bench` at tt, switched against the same deca
 
 ## Layout
 
-The bias, delay line and driver are drawn with gdstk by one script each in `layout/`, and each passes Magic and KLayout DRC, netgen LVS and C-only extraction in a configuration of its own (`signoff/caulkrail_bias.toml`, `caulkrail_delay.toml`, `caulkrail_driver.toml`), with one row on that block alone.
+The four core blocks are drawn with gdstk by one script each in `layout/`, and each passes Magic and KLayout DRC, netgen LVS and C-only extraction in a configuration of its own (`signoff/caulkrail_bias.toml`, `caulkrail_delay.toml`, `caulkrail_driver.toml`, `caulkrail_detector.toml`), with one row on that block alone. The switches and the MIM array stay outside the core with the top level's estimated wiring.
 
-| Block | Size | Wiring capacitance | Own row |
-|---|---|---|---|
-| caulkrail_bias | 47.8 x 29.9 um | 115 fF | offset current into the detector, 9.4 to 10.6 uA |
-| caulkrail_delay | 55.6 x 57.6 um | 365 fF | det to fire at delay code 0, high band, 0.6 ns or less |
-| caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less |
+| Block | Size | Wiring capacitance | Own row | Result |
+|---|---|---|---|---|
+| caulkrail_bias | 47.8 x 29.9 um | 115 fF | offset current into the detector, 9.4 to 10.6 uA | 10.30 to 10.45 uA |
+| caulkrail_delay | 55.6 x 57.6 um | 365 fF | det to fire at delay code 0, high band, 0.6 ns or less | 0.36 to 0.57 ns |
+| caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
+| caulkrail_detector | 183.9 x 191.3 um | 1,723 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.10 ns** |
+
+The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet: its drawn wiring puts the phase path's zero-crossing event 1.4 to 2 ns later than on the schematic and slows the level path by up to 0.33 ns at ss_cold, which would undo the delay trim, so the whole-circuit rows are still judged on its schematic until it is resized for its wiring (`signoff/pending`). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 
 ![Bias layout](doc/layout_caulkrail_bias.png)
 
 ![Delay line layout](doc/layout_caulkrail_delay.png)
 
 ![Driver layout](doc/layout_caulkrail_driver.png)
+
+![Detector layout](doc/layout_caulkrail_detector.png)
 
 ## Setting up and running
 

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,12 +12,6 @@ import trim_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 CODES = range(8)
 BAND_CENTRE_HZ = {1: 99.96e6, 0: 40.81e6}
@@ -112,27 +105,19 @@ TABLE_REASON = (
     'the full band-centre ring at 27 C and 1.8 V, high band, mismatch off.',
 )
 
-class SimulationError(Exception):
-    pass
+SimulationError = trim_table.SimulationError
 
 
 def run_codes(header, netlist, workdir, band, trim_code, amplitude_mv=AMPLITUDE_MV, codes=CODES):
     """Gate time less trough, in ns, for each delay code."""
     f0 = BAND_CENTRE_HZ[band]
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     name = f"chain_b{band}_{amplitude_mv:g}mv"
-    deck = workdir / f"{name}.sp"
-    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                                band=band, code=trim_code, f0=f0, amp=amplitude_mv,
-                                tlead=LEAD_CYCLES / f0, tstop=(MEASURE_CYCLE + 1.5) / f0,
-                                measure=MEASURE_CYCLE, codes=" ".join(str(c) for c in codes)))
     print(f"chain: band {band}, {amplitude_mv:g} mV, V_SW code {trim_code}, delay codes {list(codes)}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted", log, re.M | re.I):
-        raise SimulationError(f"ngspice failed on {deck}")
+    text = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                      band=band, code=trim_code, f0=f0, amp=amplitude_mv,
+                      tlead=LEAD_CYCLES / f0, tstop=(MEASURE_CYCLE + 1.5) / f0,
+                      measure=MEASURE_CYCLE, codes=" ".join(str(c) for c in codes))
+    log = trim_table.run_deck(workdir, name, text)
     errors = {}
     for line in log.splitlines():
         match = re.match(r"^\s*code (\d) error_ns = ([-+0-9.eE]+)\s*$", line)

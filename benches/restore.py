@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,12 +12,6 @@ import trim_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 CODES = range(4)
 # The loop model puts the best restore near R_P·C_d = 5 ns at every corner
@@ -92,24 +85,16 @@ TABLE_REASON = (
     '27 C and 1.8 V, mismatch off.',
 )
 
-class SimulationError(Exception):
-    pass
+SimulationError = trim_table.SimulationError
 
 
 def run_codes(header, netlist, workdir, codes=CODES):
     """Restore time constant of a and of b, in ns, for each restore code."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     name = "restore"
-    deck = workdir / f"{name}.sp"
-    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                                codes=" ".join(str(c) for c in codes)))
     print(f"restore: restore codes {list(codes)}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted", log, re.M | re.I):
-        raise SimulationError(f"ngspice failed on {deck}")
+    text = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                      codes=" ".join(str(c) for c in codes))
+    log = trim_table.run_deck(workdir, name, text)
     taus = {}
     for line in log.splitlines():
         match = re.match(r"^\s*code (\d) tau_a_ns = ([-+0-9.eE]+) tau_b_ns = ([-+0-9.eE]+)\s*$", line)

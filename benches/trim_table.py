@@ -1,4 +1,4 @@
-"""Trim codes for each process corner, chosen through signoff sim."""
+"""Trim codes for each process corner, chosen through signoff sim, and the decks that choose them."""
 
 import re
 import subprocess
@@ -10,8 +10,36 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE_CORNERS = (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff"))
 
 
+# the kit's models need hsa compatibility and no model check
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
 class TableError(Exception):
     pass
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run_deck(workdir, name, text):
+    """Write a deck into workdir, run ngspice on it and return its log; any error fails."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted", log, re.M | re.I):
+        raise SimulationError(f"ngspice failed on {deck}")
+    return log
 
 
 def table_codes(bench, out=None):

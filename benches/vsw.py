@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,12 +12,6 @@ import trim_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 TARGET_MV = 30.0
 MIDDLE_CODE = 4
@@ -116,8 +109,7 @@ TABLE_REASON = (
     'with mismatch off, from the middle-code V_SW and one check run.',
 )
 
-class SimulationError(Exception):
-    pass
+SimulationError = trim_table.SimulationError
 
 
 class Bench:
@@ -127,8 +119,6 @@ class Bench:
         self.workdir = Path(workdir).resolve()
         self.cycles = cycles
         self.count = 0
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / ".spiceinit").write_text(SPICEINIT)
 
     def run_once(self, band, code, vdd, temp, nominal, ramp):
         f0 = BAND_CENTRE_HZ[band]
@@ -140,14 +130,7 @@ class Bench:
             temp=temp, vdd=vdd, band=band, code=code, f0=f0,
             astart=ramp[0], aend=ramp[1], tlead=LEAD_CYCLES / f0,
             tramp=self.cycles / f0, tstop=(LEAD_CYCLES + self.cycles + 2) / f0)
-        deck = self.workdir / f"{name}.sp"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (self.workdir / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted", log, re.M | re.I):
-            raise SimulationError(f"ngspice failed on {deck}")
+        log = trim_table.run_deck(self.workdir, name, text)
         figures = {}
         for line in log.splitlines():
             match = FIGURE.match(line)

@@ -157,6 +157,16 @@ Restore through a kit resistor
    um and a pfet of 160 um, each under 20 ohm at ss_hot, so the restore
    spreads about +-15 % over corners instead of four times.
 
+Junction areas of the restore paths
+   The first restore trim gave its multi-finger devices the junction area
+   of one finger, about 1/nf of the whole, where every other device in the
+   project carries its whole area, so the restore's inner nodes had too
+   little junction capacitance. The areas are now the whole device's. The
+   restore codes came out the same (``make rtrim-codes``: 5.57 ns on a at
+   tt, within 0.01 ns of before), and the sign-off run then gave 6.85,
+   3.85, 5.01 and 7.45 dB in the high band at tt, ss_hot, ss_cold and
+   ff_cold (6.67, 3.86, 5.02 and 7.47 dB before).
+
 Whole circuit
 -------------
 

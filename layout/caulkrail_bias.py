@@ -139,12 +139,7 @@ def draw():
 
 
 def main():
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    cell = draw()
-    kit.write(cell, OUTPUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"caulkrail_bias: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {os.path.relpath(OUTPUT, ROOT)}")
-    return 0
+    return kit.build(draw, OUTPUT, ROOT)
 
 
 if __name__ == "__main__":

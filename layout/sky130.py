@@ -2,6 +2,8 @@
 
 import math
 
+import os
+
 import gdstk
 
 GRID = 0.005
@@ -491,3 +493,13 @@ def mim(cell, x, y, w, l):
     placed = extent(cuts(cell, "via3", x + 0.14, y + 0.14, x + w - 0.14, y + l - 0.14))
     top = box(cell, "met4", *grow(placed, 0.065))
     return {"capm": capm, "bottom": bottom, "top": top}
+
+
+def build(draw, output, root):
+    """Draw a block, write it to output and report its size."""
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    cell = draw()
+    write(cell, output)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {os.path.relpath(output, root)}")
+    return 0

@@ -19,23 +19,23 @@ XMsp a sp b vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=17.4 as=17.4 pd=
 * (nfet) and 160 um (pfet) of one restore device, so the driver sees the same gate
 * base path, 108 ohm of poly and 24 ohm of device at tt
 XRpa a ra sky130_fd_pr__res_generic_po w=20 l=44.8
-XMpn ra pn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMpn ra pn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRpb rb b sky130_fd_pr__res_generic_po w=20 l=44.8
-XMpp rb pp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpp rb pp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=200.6 ps=200.6
 * bit 0, 461 ohm: 281 ohm of poly, 120 ohm of P device, 60 ohm of select
 XRpa0 a ra0 sky130_fd_pr__res_generic_po w=2 l=11.7
 XMpn0 ra0 pn qa0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMqa0 qa0 rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMqa0 qa0 rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRpb0 rb0 b sky130_fd_pr__res_generic_po w=2 l=11.7
-XMpp0 rb0 pp qb0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMqb0 qb0 rtrim0n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpp0 rb0 pp qb0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMqb0 qb0 rtrim0n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * bit 1, 231 ohm: 141 ohm of poly, 60 ohm of P device, 30 ohm of select
 XRpa1 a ra1 sky130_fd_pr__res_generic_po w=4 l=11.7
-XMpn1 ra1 pn qa1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMqa1 qa1 rtrim1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpn1 ra1 pn qa1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMqa1 qa1 rtrim1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XRpb1 rb1 b sky130_fd_pr__res_generic_po w=4 l=11.7
-XMpp1 rb1 pp qb1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMqb1 qb1 rtrim1n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpp1 rb1 pp qb1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMqb1 qb1 rtrim1n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * trim inverses for the pfet selects, static
 XMi0n rtrim0n rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMi0p rtrim0n rtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

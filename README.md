@@ -21,19 +21,19 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simu
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 6.67 dB | **3.86 dB** | **5.02 dB** | 7.47 dB |
+| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 6.85 dB | **3.85 dB** | **5.01 dB** | 7.45 dB |
 | Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 6.05 dB | 6.41 dB | 7.08 dB | 6.31 dB |
 | Trimmed V_SW over supply, temperature and both bands, nominal | 18 to 42 mV | 29.5 to 36.3 mV | 27.5 to 35.1 mV | 27.5 to 35.1 mV | 28.7 to 34.3 mV |
 | The same, mean and 3 sigma of 16 mismatch samples (tt) | 18 to 42 mV | 25.0 to 40.6 mV | | | |
-| Untrimmed V_SW at the middle code, 27 C, 1.8 V (reported) | | 27.9 mV, 3 sigma 23.8 mV | | | |
-| Charge boost at 50 mV | 5 or more | 8.58 | 7.71 | 7.57 | 9.32 |
+| Untrimmed V_SW at the middle code, 27 C, 1.8 V (reported) | | 27.9 mV nominal, 23.8 mV at 3 sigma of 16 samples | | | |
+| Charge boost at 50 mV | 5 or more | 8.58 | 7.70 | 7.57 | 9.32 |
 | Joining gates against the trough, first and settled firings | within 0.8 ns | -0.20 to +0.10 ns | +0.31 to +0.52 ns | +0.34 to +0.44 ns | -0.25 to +0.08 ns |
 | False triggers, 1 GHz 60 mV sine, high and low band | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | Quiescent current, reference included | 400 uA or less | 217 uA | | | |
 | Phase margin of the first stage | 60 degrees or more | 98 deg | 104 deg | 96 deg | 97 deg |
 | Late firings after a 60 mA step, high band | none | 0 | **12** | **13** | 0 |
 | Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Start-up after a 1 us supply ramp | 2000 ns or less | 57 ns | 74 ns | 74 ns | 40 ns |
+| Start-up after a 1 us supply ramp | 2000 ns or less | 58 ns | 74 ns | 74 ns | 40 ns |
 
 Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. These rows, and every part of the specification that is not built yet (the model's block parameters and agreement rows, the control logic and its flow, the detector's extraction in the whole-circuit benches, the datasheet and two planted faults), are listed with their figures in `signoff/pending`, which CI prints.
 
@@ -122,7 +122,7 @@ Each block has a bench of its own that runs at any corner (`signoff sim signoff/
 | `det_cmp` | det ahead of the trough on a 91 mV ring | 1.34 ns | 3.84 ns |
 | `det_cmp` | phase event ahead of the trough on 20 and 100 mV rings | 1.14 and 1.49 ns | 3.54 and 4.00 ns |
 | `delay_line` | det to fire at delay code 0, rising and falling edge | 0.41 and 0.43 ns | 2.22 and 2.20 ns |
-| `chain` | joining gates against the trough of a 97 mV band-centre sine, delay codes 0 to 7 | -0.55 to +1.37 ns | |
+| `chain` | joining gates against the trough of a 97 mV band-centre sine at 27 C and 1.8 V, delay codes 0 to 7 (delay line and driver extracted) | -0.50 to +1.56 ns | |
 | `restore` | restore time constant on a and b, restore codes 0 to 3 | 7.0 to 4.0 ns | |
 | `tg_sweep` | TG_m resistance at 0, Vdd/4 and Vdd/2 | 4.5, 6.4 and 17.4 ohm | |
 | `boost` | fire to joining gates at 90 % | 0.31 ns | |
@@ -144,20 +144,18 @@ Two planted faults check the checks. Each is a patch that signoff applies to a c
 
 ## Run time
 
-The whole sign-off run of `signoff/caulkrail.toml` took 9 min 12 s on 8 cores and 68 CPU-minutes, against a plan of about 135 CPU-minutes for everything CI will run once the model, logic and layout exist. pytest takes about 15 s and the Python set-up about 20 s. CI on a clean clone (`.ci/run`, all of it) took 11 min 28 s and 70 CPU-minutes on 8 cores. Run times below are from that run, with eight simulations sharing the machine, so a run alone is somewhat faster.
+CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 17 min 54 s and 124 CPU-minutes on 8 cores. The sign-off run of `signoff/caulkrail.toml` took 910 s for its rows and 80 s for the planted fault, the four block configurations about 1 min together, pytest 17 s and the Python set-up about 20 s. The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster. The whole-circuit runs have grown from the first circuit's because the drawn blocks are now simulated from their extraction.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|
-| suppression | 9 | 59 to 176 s | 18.5 |
-| step | 12 | 53 to 122 s | 18.3 |
-| false_trigger | 8 | 87 to 111 s | 13.3 |
-| trough | 4 | 128 to 153 s | 9.2 |
-| vsw | 20 | 24 to 31 s | 8.9 |
-| boost | 4 | 15 to 16 s | 1.0 |
-| startup | 4 | 3 s | 0.2 |
-| iq, stability | 5 | 2 s or less | 0.1 |
-
-One whole-circuit suppression run at ss_cold, timed alone with one other simulation on the machine, took 89 s in the high band (300 ns simulated) and 147 s in the low band (600 ns), against the plan's 60 s and 120 s.
+| step | 12 | 107 to 247 s | 36.0 |
+| suppression | 9 | 104 to 252 s | 26.8 |
+| false_trigger | 8 | 144 to 198 s | 23.2 |
+| trough | 4 | 185 to 245 s | 14.8 |
+| vsw | 20 | 34 to 45 s | 13.4 |
+| boost | 4 | 23 to 25 s | 1.6 |
+| startup | 4 | 4 to 5 s | 0.3 |
+| iq, stability | 5 | 3 s or less | 0.1 |
 
 ## Documents
 

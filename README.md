@@ -144,18 +144,18 @@ Two planted faults check the checks. Each is a patch that signoff applies to a c
 
 ## Run time
 
-CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 17 min 54 s and 124 CPU-minutes on 8 cores. The sign-off run of `signoff/caulkrail.toml` took 910 s for its rows and 80 s for the planted fault, the four block configurations about 1 min together, pytest 17 s and the Python set-up about 20 s. The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster. The whole-circuit runs have grown from the first circuit's because the drawn blocks are now simulated from their extraction.
+CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 18 min 34 s and 126 CPU-minutes on 8 cores. The sign-off run of `signoff/caulkrail.toml` took 944 s for its rows and 84 s for the planted fault, the four block configurations about 1 min together, pytest 17 s and the Python set-up about 20 s. The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster. The whole-circuit runs have grown from the first circuit's because the drawn blocks are now simulated from their extraction.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|
-| step | 12 | 107 to 247 s | 36.0 |
-| suppression | 9 | 104 to 252 s | 26.8 |
-| false_trigger | 8 | 144 to 198 s | 23.2 |
-| trough | 4 | 185 to 245 s | 14.8 |
-| vsw | 20 | 34 to 45 s | 13.4 |
-| boost | 4 | 23 to 25 s | 1.6 |
+| step | 12 | 86 to 218 s | 35.4 |
+| suppression | 9 | 97 to 262 s | 27.0 |
+| false_trigger | 8 | 137 to 208 s | 23.1 |
+| trough | 4 | 226 to 244 s | 15.9 |
+| vsw | 20 | 35 to 46 s | 14.0 |
+| boost | 4 | 24 to 28 s | 1.7 |
 | startup | 4 | 4 to 5 s | 0.3 |
-| iq, stability | 5 | 3 s or less | 0.1 |
+| iq, stability | 5 | 2 s or less | 0.1 |
 
 ## Documents
 

@@ -74,8 +74,9 @@ Unequal edges in the high band
 Header and footer copies unequal
    Single wide copies of the bias diodes (pfet 60 um, nfet 30 um) carried
    152 and 175 uA, because of the kit's width-dependent threshold shift.
-   The copies are now repeated unit devices (m= on the kit device) of the
-   bias diodes' own sizes.
+   The copies are now repeated unit devices of the bias diodes' own sizes,
+   each a separate instance, so that each draws its own mismatch (m= on one
+   device gave all fifteen the same draw).
 
 Low-band edges 12 % apart at ss_cold
    The starved inverter has a band of input voltage where neither device

@@ -63,7 +63,7 @@ XTp1 s1 band c1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 * bottom plate on vss, so it never moves
 XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w={band_cap_side} l={band_cap_side}
 
-* delay trim load 1, bit j adds 2^j times about 17 fF (0.1 ns a stage)
+* delay trim load 1, bit j adds 2^j times about 17 fF (about 0.13 ns a stage)
 * each bit's gate is scaled with its capacitor, so every bit's RC is the same
 XTn1d0 s1 dtrim0 e10 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTp1d0 s1 dtrim0n e10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,7 +114,7 @@ XTn2 s2 bandn c2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XTp2 s2 band c2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC2 c2 vss sky130_fd_pr__cap_mim_m3_1 w={band_cap_side} l={band_cap_side}
 
-* delay trim load 2, bit j adds 2^j times about 17 fF (0.1 ns a stage)
+* delay trim load 2, bit j adds 2^j times about 17 fF (about 0.13 ns a stage)
 XTn2d0 s2 dtrim0 e20 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTp2d0 s2 dtrim0n e20 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2d0 e20 vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9

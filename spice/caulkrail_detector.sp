@@ -12,7 +12,8 @@ XMbn bandb band vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XMbp bandb band vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * quiet supply for the matched pair and the phase inverters
-* 205 ohm (180 ohm at low res) against 270 uA at ff_cold, drop under 50 mV
+* 205 ohm (180 ohm at low res) against 270 uA at ff_cold: 51 mV of drop there
+* (det_op), 61 mV at ff with high res and cap (doc/crossings.rst)
 XRq vdd vquiet vss sky130_fd_pr__res_high_po w=4 l=1.2
 * 72 x 3.3 pF of gate oxide, corner 3.2 MHz with RQ (3.7 MHz at low res)
 XCq vss vquiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=72 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -100,7 +101,7 @@ XMb2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMb2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phase path: a copy of the rail, lagged by the inverter chain after it
-* (about 35 degrees at 100 MHz at tt). The band switch adds one pole of about
+* (about 44 degrees at 100 MHz at tt, det_op). The band switch adds one pole of about
 * 20 degrees at 41 MHz in the low band, where the chain lags less. It taps
 * the rail itself, which stays stiff under RP, so y carries no extra load
 XRp vdd p vss sky130_fd_pr__res_high_po w=2 l=12.3

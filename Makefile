@@ -21,7 +21,7 @@ READY := $(VENV)/.ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 
-.PHONY: setup tables bench test trim-codes dtrim-codes rtrim-codes model gds layout layout-plots clean
+.PHONY: setup tables bench test trim-codes dtrim-codes rtrim-codes model curves datasheet gds layout layout-plots clean
 
 setup: $(READY)
 
@@ -52,11 +52,27 @@ dtrim-codes: $(READY)
 rtrim-codes: $(READY)
 	$(PYTHON) benches/restore.py --table
 
-# loop model: calibration on the first circuit, then the candidate loops
+# loop model: calibration on the first circuit, the candidate loops, then the
+# studies too long for CI (load patterns, sweeps, largest load, false-trigger
+# estimate); the agreement rows are the command bench model of signoff/caulkrail.toml
 model: $(READY)
 	mkdir -p build/model
 	$(PYTHON) model/calibration.py --jobs 2 | tee build/model/calibration.txt
 	$(PYTHON) model/candidates.py --jobs 2 | tee build/model/candidates.txt
+	$(PYTHON) model/studies.py --jobs 2 | tee build/model/studies.txt
+
+# the datasheet's curves at tt (V_SW against code, charge against droop) into build/curves
+curves: $(READY)
+	$(PYTHON) benches/curves.py
+
+# doc/datasheet.md from the sign-off run's tables, the curves and the model's studies;
+# each input is made first when it is missing. The datasheet prints the run's verdict,
+# so a sign-off run that ends FAIL still gives its tables; one that leaves none stops here
+datasheet: $(READY)
+	@test -f build/signoff/caulkrail/spec/table.md || { signoff run signoff/caulkrail.toml; test -f build/signoff/caulkrail/spec/table.md; }
+	@test -f build/curves/vsw_codes.csv -a -f build/curves/charge_droop.csv || $(MAKE) --no-print-directory curves
+	@test -f build/model/studies.csv || $(MAKE) --no-print-directory model
+	$(PYTHON) doc/datasheet.py
 
 # block benches at the crossing corners, outside CI, into doc/crossings.rst
 .PHONY: crossings
@@ -91,3 +107,12 @@ test: $(READY) gds
 
 clean:
 	rm -rf build
+
+# control logic: the Icarus bench and reset test, and the OpenROAD flow into build/flow
+.PHONY: logic flow
+
+logic:
+	python3 benches/logic.py
+
+flow:
+	python3 flow/flow.py

@@ -27,9 +27,9 @@ MEASURE_CYCLE = 12
 DECK = """caulkrail chain, joining gates against a band-centre sine
 .include {header}
 .include {netlist}
-* the trim point of every process corner
-.temp 27
-.param vdd=1.8
+* the trim point of every process corner, unless a caller gives another
+.temp {temp}
+.param vdd={vdd}
 .param band={band} code={code} dcode=0
 .param f0={f0} amp={amp}m tlead={tlead} tstop={tstop}
 .csparam f0={{f0}}
@@ -108,13 +108,14 @@ TABLE_REASON = (
 SimulationError = trim_table.SimulationError
 
 
-def run_codes(header, netlist, workdir, band, trim_code, amplitude_mv=AMPLITUDE_MV, codes=CODES):
-    """Gate time less trough, in ns, for each delay code."""
+def run_codes(header, netlist, workdir, band, trim_code, amplitude_mv=AMPLITUDE_MV, codes=CODES,
+              temp=27.0, vdd=1.8):
+    """Gate time less trough, in ns, for each delay code, at the trim point unless told."""
     f0 = BAND_CENTRE_HZ[band]
     name = f"chain_b{band}_{amplitude_mv:g}mv"
     print(f"chain: band {band}, {amplitude_mv:g} mV, V_SW code {trim_code}, delay codes {list(codes)}", flush=True)
     text = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                      band=band, code=trim_code, f0=f0, amp=amplitude_mv,
+                      band=band, code=trim_code, f0=f0, amp=amplitude_mv, temp=temp, vdd=vdd,
                       tlead=LEAD_CYCLES / f0, tstop=(MEASURE_CYCLE + 1.5) / f0,
                       measure=MEASURE_CYCLE, codes=" ".join(str(c) for c in codes))
     log = trim_table.run_deck(workdir, name, text)

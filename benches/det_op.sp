@@ -60,8 +60,8 @@ echo "rail_ua = $&rail_ua"
 
 * overdrive of the first stage
 let vov_n = v(xdet.x) - @m.xdet.xcore.xm1n.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_p = v(xdet.xcore.vquiet) - v(xdet.x) - abs(@m.xdet.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth])
-let quiet_drop_mv = (v(railx) - v(xdet.xcore.vquiet))*1e3
+let vov_p = v(xdet.xcore_vquiet) - v(xdet.x) - abs(@m.xdet.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth])
+let quiet_drop_mv = (v(railx) - v(xdet.xcore_vquiet))*1e3
 echo "first_vov_n_v = $&vov_n"
 echo "first_vov_p_v = $&vov_p"
 echo "quiet_drop_mv = $&quiet_drop_mv"

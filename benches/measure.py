@@ -248,7 +248,7 @@ def band_of(waves):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["suppression", "trough", "false_trigger", "step", "startup"])
+    parser.add_argument("bench", choices=["suppression", "trough", "false_trigger", "step", "startup", "en_write"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -284,9 +284,64 @@ def measure(bench, folder):
     if bench == "step":
         waves = read_waves(folder / "step.txt", ["v(rail)", "v(twin)", "sn", "v(band)"])
         return list(step_response(waves, resonance(band_of(waves)), marks["step"]).items())
+    if bench == "en_write":
+        names = ["v(rail)"] + [f"{kind}{pair}" for pair in (0, 1) for kind in ("sn", "sp", "pn", "pp", "hn", "hp")]
+        waves = read_waves(folder / "en_write.txt", names)
+        return list(en_write(waves, marks["write"], marks["supply"]).items())
     nodes = ["vbn", "vbp", "vquiet", "ioff"]
     waves = read_waves(folder / "startup.txt", ["v(rail)", "sn"] + nodes)
     return list(startup(waves, marks["ramp_end"], nodes).items())
+
+
+def on_intervals(time, on):
+    """(start, end) of each run where the boolean trace on is true."""
+    change = np.flatnonzero(np.diff(on.astype(int)))
+    starts = list(time[change[on[change + 1]] + 1]) if len(change) else []
+    ends = list(time[change[~on[change + 1]] + 1]) if len(change) else []
+    if on[0]:
+        starts.insert(0, time[0])
+    if on[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def en_write(waves, write, supply, match=1e-9, cut=0.3e-9, onset=0.25):
+    """S pulses of pair 1 cut early by the en write, and S overlapping P or H in either pair.
+
+    A pulse of pair 1 is cut when it ends more than cut before the pulse of
+    pair 0 that began within match of it, or has no such pulse. A switch is
+    on while its nfet gate is above half the swing or its pfet gate below it,
+    the gates' logic level. The overlap from the start of conduction (onset
+    of the swing) is printed too, for information: at each firing it holds
+    one 25 ps print step where P's gates leave and S's arrive near threshold.
+    """
+    time = waves["time"]
+
+    def switch_on(pair, kind, level=0.5):
+        return (waves[f"{kind}n{pair}"] > level * supply) | (waves[f"{kind}p{pair}"] < (1 - level) * supply)
+
+    def s_pulses(pair):
+        return on_intervals(time, waves[f"sn{pair}"] > 0.5 * supply)
+
+    reference = s_pulses(0)
+    cut_pulses, after = 0, 0
+    for start, end in s_pulses(1):
+        if end < write:
+            continue
+        after += 1
+        partner = [e for s, e in reference if abs(s - start) <= match]
+        if not partner or end < partner[0] - cut:
+            cut_pulses += 1
+    step = np.diff(time, append=time[-1])
+    overlap, conduction = 0.0, 0.0
+    for pair in (0, 1):
+        both = switch_on(pair, "s") & (switch_on(pair, "p") | switch_on(pair, "h"))
+        overlap += float(np.sum(step[both]))
+        early = switch_on(pair, "s", onset) & (switch_on(pair, "p", onset) | switch_on(pair, "h", onset))
+        conduction += float(np.sum(step[early]))
+    pulses_after = sum(1 for start, _ in s_pulses(1) if start > write + 2e-9)
+    return {"cut_pulses": cut_pulses, "pair1_pulses_after_write": pulses_after,
+            "overlap_ns": overlap * 1e9, "overlap_onset_ps": conduction * 1e12}
 
 
 def read_marks(path):

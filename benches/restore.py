@@ -22,9 +22,9 @@ TARGET_NS = 5.3
 DECK = """caulkrail restore, one pair restored through P from the series state
 .include {header}
 .include {netlist}
-* the trim point of every process corner
-.temp 27
-.param vdd=1.8
+* the trim point of every process corner, unless a caller gives another
+.temp {temp}
+.param vdd={vdd}
 .param rcode=0
 .csparam vddv={{vdd}}
 
@@ -88,12 +88,12 @@ TABLE_REASON = (
 SimulationError = trim_table.SimulationError
 
 
-def run_codes(header, netlist, workdir, codes=CODES):
-    """Restore time constant of a and of b, in ns, for each restore code."""
+def run_codes(header, netlist, workdir, codes=CODES, temp=27.0, vdd=1.8):
+    """Restore time constant of a and of b, in ns, for each restore code, at the trim point unless told."""
     name = "restore"
     print(f"restore: restore codes {list(codes)}", flush=True)
     text = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                      codes=" ".join(str(c) for c in codes))
+                      codes=" ".join(str(c) for c in codes), temp=temp, vdd=vdd)
     log = trim_table.run_deck(workdir, name, text)
     taus = {}
     for line in log.splitlines():

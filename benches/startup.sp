@@ -29,13 +29,13 @@ Brtrim1 rtrim1 0 v = {rtrim1_v/vdd}*v(supply)
 Xramp supply rail supply band en0 en1 en2 trim0 trim1 trim2 dtrim0 dtrim1 dtrim2 rtrim0 rtrim1 fire damped_rail l_pkg={l_pkg}
 
 .control
-save v(rail) v(xramp.xdut.sn0) v(xramp.xdut.vbn) v(xramp.xdut.vbp) v(xramp.xdut.ioff) v(xramp.xdut.xdet.xcore.vquiet)
+save v(rail) v(xramp.xdut.sn0) v(xramp.xdut.vbn) v(xramp.xdut.vbp) v(xramp.xdut.ioff) v(xramp.xdut.xdet.xcore_vquiet)
 tran 1n $&t_stop 0 5n uic
 let sn = v(xramp.xdut.sn0)
 let vbn = v(xramp.xdut.vbn)
 let vbp = v(xramp.xdut.vbp)
 let ioff = v(xramp.xdut.ioff)
-let vquiet = v(xramp.xdut.xdet.xcore.vquiet)
+let vquiet = v(xramp.xdut.xdet.xcore_vquiet)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(rail) sn vbn vbp ioff vquiet

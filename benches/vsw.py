@@ -20,12 +20,11 @@ BAND_CENTRE_HZ = {1: 100e6, 0: 40.8e6}
 BOX = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40.0, 125.0)]
 
 
-# Ratio of the array drop per code unit to the V_SW step, I_off·R_t against
-# I_off·|Z(f0)|/|H_LP(f0)|, from a run at tt. Only the code arithmetic uses
-# it, and the check run corrects any error in it.
-BANDPASS_GAIN = 0.37
-# Units of offset current at the middle code (4 fixed and 4 switched).
-MIDDLE_UNITS = 8
+# V_SW step per code, from a run of every code at tt (benches/curves.py:
+# 3.8 mV a code at 27 C and 1.8 V, high band, extracted detector). Only the
+# code arithmetic uses it, and the check run measures the step at the run's
+# own corner.
+STEP_MV = 3.8
 
 # Ramp of the rail sine amplitude (mV), widened once if V_SW falls outside it.
 RAMP = (10.0, 50.0)
@@ -76,11 +75,10 @@ Xdet rail 0 band trim0 trim1 trim2 ioff det caulkrail_detector
 Cload det 0 15f
 
 .control
-save v(det) v(xdet.xcore.node_a) v(xdet.x)
+save v(det)
 let tmax = 0.02/f0
 tran $&tmax $&tstop 0 $&tmax
-let array_drop = v(xdet.xcore.node_a)[0] - v(xdet.x)[0]
-echo "array_drop_v = $&array_drop"
+echo "tran_done = 1"
 let thr = 0.9*vddv
 * measure the first full pulse only if there is one, so a ramp that never
 * fires prints no V_SW instead of failing the run
@@ -144,8 +142,8 @@ class Bench:
         for attempt in range(3):
             ramp = ramps[-1]
             figures = self.run_once(band, code, vdd, temp, nominal, ramp)
-            if "array_drop_v" not in figures:
-                raise SimulationError("no operating point in the transient")
+            if "tran_done" not in figures:
+                raise SimulationError("the transient did not finish")
             if "vsw_mv" not in figures:
                 # det never gave a full pulse inside this ramp
                 if ramp == RAMP:
@@ -161,22 +159,21 @@ class Bench:
             mode = "nominal" if nominal else "sample"
             print(f"  band {band}, code {code}, {vdd} V, {temp:g} C, {mode}: "
                   f"V_SW {figures['vsw_mv']:.1f} mV", flush=True)
-            return figures["vsw_mv"], figures["array_drop_v"]
+            return figures["vsw_mv"]
         raise SimulationError("ramp search did not converge")
 
 
 def choose_code(bench):
     """Code nearest the target at 27 C and 1.8 V on the nominal circuit."""
     print("trim: middle code, 27 C, 1.8 V, mismatch off", flush=True)
-    middle, drop = bench.vsw(1, MIDDLE_CODE, 1.8, 27.0, nominal=True)
-    # V_SW moves by I_off*R_unit/|H| per code; the drop across the array gives I_off*R_unit
-    step = drop / MIDDLE_UNITS / BANDPASS_GAIN * 1e3
+    middle = bench.vsw(1, MIDDLE_CODE, 1.8, 27.0, nominal=True)
+    step = STEP_MV
     code = MIDDLE_CODE + round((TARGET_MV - middle) / step)
     code = min(max(code, CODES[0]), CODES[-1])
     print(f"trim: {middle:.1f} mV at code {MIDDLE_CODE}, {step:.2f} mV a step, code {code}", flush=True)
     measured = {MIDDLE_CODE: middle}
     if code not in measured:
-        measured[code], _ = bench.vsw(1, code, 1.8, 27.0, nominal=True)
+        measured[code] = bench.vsw(1, code, 1.8, 27.0, nominal=True)
     # the check gives the step as measured; move one step when the neighbour is nearer
     if code != MIDDLE_CODE:
         step = (middle - measured[code]) / (MIDDLE_CODE - code)
@@ -185,7 +182,7 @@ def choose_code(bench):
         neighbour = code - 1 if error > 0 else code + 1
         if neighbour in CODES:
             if neighbour not in measured:
-                measured[neighbour], _ = bench.vsw(1, neighbour, 1.8, 27.0, nominal=True)
+                measured[neighbour] = bench.vsw(1, neighbour, 1.8, 27.0, nominal=True)
             if abs(measured[neighbour] - TARGET_MV) < abs(error):
                 code = neighbour
     print(f"trim: code {code} gives {measured[code]:.1f} mV", flush=True)
@@ -195,12 +192,12 @@ def choose_code(bench):
 def signoff_run(bench, temp_nominal=27.0, vdd_nominal=1.8):
     code, _ = choose_code(bench)
     print("untrimmed: middle code, 27 C, 1.8 V, high band, own sample", flush=True)
-    untrimmed, _ = bench.vsw(1, MIDDLE_CODE, vdd_nominal, temp_nominal, nominal=False)
+    untrimmed = bench.vsw(1, MIDDLE_CODE, vdd_nominal, temp_nominal, nominal=False)
     print(f"trimmed: code {code} over supply, temperature and both bands", flush=True)
     values = []
     for band in (1, 0):
         for vdd, temp in BOX:
-            value, _ = bench.vsw(band, code, vdd, temp, nominal=False)
+            value = bench.vsw(band, code, vdd, temp, nominal=False)
             values.append(value)
     return {
         "trimmed_max_mv": max(values),

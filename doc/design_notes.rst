@@ -63,6 +63,57 @@ Band-pass figure normalised by a misread gain
    kept as they are, for comparison with the earlier runs, and V_SW is
    measured directly by ``vsw``.
 
+Extracted detector in the whole-circuit benches (not taken)
+   Extracted, the detector put det 1.3 ns (tt) to 1.7 ns (ss_cold) later
+   after the phase path's zero crossing than its schematic
+   (``det_cmp``, 91 mV ring, signoff/caulkrail_detector.toml): s1, the
+   self-biased inverter's output, carries 11.8 fF of wiring against a few fF
+   of gates, at about 80 ps a fF. A resized detector was drawn and run: the
+   three matched phase inverters three times wider (51 uA each at tt), the
+   skewed stage and the level buffer's second inverter twice, RFB 100 k, the
+   coupling split into 118 fF alone in the high band (its corner against z's
+   input resistance then leads f0) and 1.9 pF more through a band switch in
+   the low band, and RQ 1.0 um long. Extracted, its phase event led the
+   trough by 1.49 and 1.89 ns on 20 and 100 mV rings at tt (the committed
+   schematic: 1.14 and 1.49 ns) and by 0.67 and 1.38 ns at ss_cold (0.63 and
+   1.08). Its level path stayed about 0.4 ns late against the schematic
+   (level crossing 1.88 ns before the trough at tt against 2.29 ns): the
+   phase path's s2, s3 and s4 couple 0.5 to 0.8 fF each into x, y and g, and
+   an AC run from the rail showed a notch in y at 110 MHz (0.87 against 3.66
+   on the schematic). With the output NOR moved beside the phase stacks the
+   notch went and the level crossing came to 2.01 ns.
+   The sign-off run of signoff/caulkrail.toml with that detector extracted
+   (bias, delay line and drivers extracted too) gave a high band of 6.20,
+   1.96, 2.82 and 6.15 dB at tt, ss_hot, ss_cold and ff_cold, a low band of
+   6.84, 6.43, 6.94 and 6.03 dB, trough_timing 0.93 ns at ss_hot (met on the
+   schematic) and 12 to 14 late firings after the step at every corner. The
+   step run at tt shows why: after the step the damper fires every 7.45 ns
+   and holds a 134 MHz ring of 80 mV peak-to-peak while the passive twin
+   settles. The schematic detector does the same with its delay trim two
+   codes later (``step``, tt, dtrim_fixed=3, about 0.55 ns later: 13 late
+   firings; 0 at the selected code), so a level path half a nanosecond late
+   is enough for the loop to ring on its own. The whole-circuit benches stay
+   on the committed detector's schematic, and the resized design is not
+   taken; the level path's coupling and drive come first (signoff/pending).
+   The resized detector also needed 264 uA in its phase path at ff_cold,
+   which put the quiet supply's drop at 63 mV against the plan's 50 mV, and
+   the quiescent current at tt at 316 uA.
+
+Level path slowed by its wiring (level_delay, three attempts)
+   The extracted detector takes 1.095 ns from the level crossing to det at
+   ss_cold against its own row's 1.0 ns (0.69 ns at tt; 0.77 ns on the
+   schematic at ss_cold). On the resized detector above, the segment times
+   of ``det_cmp`` (extracted, ss_cold) put 0.17 ns of the difference on g,
+   the gain stage's output, 0.07 ns on d1 and 0.03 ns each on d2 and det.
+   Three attempts there, each extracted at ss_cold unless said: the level
+   buffer's second inverter twice as wide for the NOR's 8 um gate, 1.092 ns;
+   its first inverter at 0.7 times, to unload g, 1.108 ns; and the gain
+   stage at 0.5, 0.75, 1.5 and 2 times its width (schematic), level delays
+   of 0.88, 0.82, 0.81 and 0.86 ns against 0.79 ns, with det at most
+   0.07 ns earlier, since a wider gain stage loads y as much as it speeds g.
+   The row stays open in signoff/pending with the committed detector's
+   1.095 ns.
+
 Delay line
 ----------
 
@@ -316,6 +367,43 @@ Restore modelled as a resistor
    6.4 mA the model locks as the circuit does. The model moves from 8.3 dB
    to 3.6 dB between 6.4 and 7.5 mA, which shows how narrow the first
    circuit's locking was.
+
+Model bench and its agreement (model_agreement_low, three attempts)
+   The command bench ``model`` (``model/bench.py``) measures, at the run's
+   corner, V_SW of each band (``vsw``'s ramp at the process's trim code),
+   the gates against the trough of a band-centre sine (``chain``'s deck at
+   the process's delay code), TG_m at 0, vdd/4 and vdd/2 (``tg_sweep``),
+   the restore's time constant (``restore``) and the MIM's capacitance, and
+   runs the suppression deck in both bands in the same command. The model's
+   chain is the measured gate error plus its own decision's lead on the
+   same sine, so the model fires where the transistors do on the full ring.
+   Three attempts on the agreement, each on the committed circuit (detector
+   and switches on the schematic):
+
+   1. Block figures alone, with the level path's high-pass at f0 and the
+      phase path's coupling at 45 MHz (high band) and 4 MHz (low band):
+      high band -1.43, +0.43, -0.41 and -1.61 dB at tt, ss_hot, ss_cold and
+      ff_cold, low band +0.50, +0.13, -0.22 and +1.79 dB (``signoff sim
+      signoff/caulkrail.toml model``, all four corners).
+   2. The level path's phase at f0 taken from an AC run of the detector at
+      each corner (y against the rail: +5.4, -18.5, -12.0 and +27.9 degrees
+      in the high band), with the model's high-pass corner set to give it:
+      the low band at ff_cold came to +1.38 dB, but the high band at ss_hot
+      and ss_cold fell to -3.03 and -3.25 dB (the loop model, with the
+      block figures of attempt 1 typed in). Not taken.
+   3. The phase path's coupling at the circuit's own corner, about 6 MHz
+      in both bands (CC against z's input resistance), and the model's
+      figure the mean of five runs with V_SW moved by -0.8 to +0.8 %: near
+      its settled pattern one run moves by up to 0.8 dB for 0.05 mV of V_SW
+      or 10 ps of chain at tt in the high band. The sign-off run gives a
+      high band of +1.19, +1.42, +0.56 and +1.42 dB and a low band of
+      +0.81, +0.15, -0.20 and +1.62 dB. This is the bench as built; the low
+      band at ff_cold stays open.
+
+   With the low band's level poles at three times its resonance, as the
+   plan describes them, instead of the circuit's own 0.45 GHz and 0.27 GHz,
+   the low band agreed at every corner (+1.29 dB at ff_cold), but those
+   poles are not the circuit's, so that fit is not taken.
 
 Top level and benches
 ---------------------

@@ -402,3 +402,109 @@ specification, the plan and both changes. Rows 28 to 34 are its faults.
      - ``benches/restore.py`` reads both a and b from their own starting
        points and uses their mean.
      - ``make rtrim-codes``.
+
+Fifth review, the control logic's setting change
+------------------------------------------------
+
+The plan's control logic waits for fire low before a band or trim change.
+caulkrail_ctrl instead clears en, waits a fixed 20 cycles (200 ns at
+100 MHz), applies the setting, waits 20 cycles more and restores en,
+because fire can pulse for ever while a clock-locked load rings the rail.
+An independent reviewer read the specification, the plan and this change
+alone, ran nothing, and worked each case by hand. Rows 35 to 46 are its
+faults. The reviewer agreed with dropping the wait for fire low: with
+en = 000 the held ring grows back to about 190 mV, well past V_SW, so fire
+keeps pulsing in either band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - An en write during the sequence could reach the outputs, and a
+       read-modify-write of CTRL could read back en = 000.
+     - serious
+     - Writes during the sequence go to the requested values only; en stays
+       000 until the second wait ends, and CTRL reads the requested en and
+       band, with busy in STATUS.
+     - ``logic`` (en written during both waits, outputs checked each cycle
+       against the reference model).
+   * - 36
+     - If H's 41 ns timer restarted on every fire pulse rather than on an
+       enabled S, the pairs would never reach H while fire keeps pulsing.
+     - serious
+     - The driver's H delay runs from ph1 = not(fire AND latched en, OR S);
+       with en latched at 0, ph1 stays high and H closes whatever fire does,
+       which the held-passive twin of every whole-circuit bench relies on
+       (its ring is the passive one, 194 mV peak-to-peak at tt).
+     - ``suppression`` (twin), every corner; not probed on hn and hp.
+   * - 37
+     - The first wait's margin is not shown at the slow corner.
+     - minor
+     - 200 ns against the last firing plus 41 ns to H and about 30 ns of
+       restore. The low band and ss margins are not run; open.
+     - none yet; a driver and switch run with en stepped at fire's edge.
+   * - 38
+     - Writes on a wait's last cycle could be lost or change the band before
+       the pairs are in H.
+     - moderate
+     - In the first wait the latest requested values are applied at its
+       end; a setting written in the second wait is applied and restarts
+       that wait, so en returns 20 cycles after the last change.
+     - ``logic`` (writes at every phase of the sequence against the model).
+   * - 39
+     - A synchronous reset would leave en unknown until the clock runs.
+     - moderate
+     - Every register but the fire catcher has an asynchronous reset; the
+       catcher (one asynchronous load, its set from fire) clears on a clock
+       edge with rst_n low, so rst_n must be held across one edge.
+     - ``logic`` (reset test: no unknown output after reset).
+   * - 40
+     - The driver's en latch can close as en changes when fire is locked to
+       the clock, and a partial S edge might overlap H.
+     - moderate
+     - Open. The whole-circuit en write at ten phases shows no cut pulse and
+       no overlap at half swing at tt; the picosecond sweep at the corners is
+       not run.
+     - ``en_write`` (tt, ten phases); the sweep is not built.
+   * - 41
+     - The count reads cycles with the synchronised copy high, so one
+       isolated pulse counts about three and a low-band train reads as
+       continuous.
+     - minor
+     - Documented as a count of active clock cycles, as the plan says; fire
+       is a false path in the flow.
+     - ``logic``; ``flow``.
+   * - 42
+     - A combinational en could glitch into the driver's latch.
+     - minor
+     - en, band and the trims are register outputs.
+     - ``flow`` (synthesised netlist).
+   * - 43
+     - The second wait's 200 ns is not shown to settle the bias and quiet
+       supply after a band or trim change.
+     - minor
+     - Open: no reconfiguration bench drives the top cell through a change.
+     - none yet.
+   * - 44
+     - The plan lacks the dtrim and rtrim ports and a register table.
+     - moderate
+     - The top level, the README and the datasheet give the ports and the
+       register map with reset values.
+     - ``doc/datasheet.md``.
+   * - 45
+     - A band write that keeps en = 011 enables two pairs in the low band.
+     - minor
+     - Documented: write band and en together in one CTRL write.
+     - ``doc/datasheet.md``.
+   * - 46
+     - The flag and count also record fires while en = 000 or during a
+       change.
+     - minor
+     - Documented; the flag reports the detector, not a dump.
+     - ``doc/datasheet.md``.

@@ -1,11 +1,13 @@
 * caulkrail resonant detector
 .subckt caulkrail_detector vdd vss band trim0 trim1 trim2 ioff det
 * the first stage's loop closes here, gate xg on the input resistor and feedback
-* node x (the stability bench opens it)
-Xcore vdd vss band trim0 trim1 trim2 ioff det x x caulkrail_detector_core
+* node x (the stability bench opens it). The quiet supply comes out of the core
+* as xcore_vquiet, the name that the flat extraction gives it, so a bench that
+* holds the detector inside the top level probes it alike on both netlists
+Xcore vdd vss band trim0 trim1 trim2 ioff det x x xcore_vquiet caulkrail_detector_core
 .ends caulkrail_detector
 
-.subckt caulkrail_detector_core vdd vss band trim0 trim1 trim2 ioff det xg x
+.subckt caulkrail_detector_core vdd vss band trim0 trim1 trim2 ioff det xg x vquiet
 
 * band control inverter on the rail, static level only
 XMbn bandb band vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -17,7 +17,7 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
 
 ## Results at every corner
 
-Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas, estimated wiring) and the switches and MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it.
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -34,8 +34,15 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simu
 | Late firings after a 60 mA step, high band | none | 0 | **12** | **13** | 0 |
 | Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | Start-up after a 1 us supply ramp | 2000 ns or less | 58 ns | 74 ns | 74 ns | 40 ns |
+| Model less transistors, high band | within 1.5 dB | +1.19 dB | +1.42 dB | +0.56 dB | +1.42 dB |
+| Model less transistors, low band | within 1.5 dB | +0.81 dB | +0.15 dB | -0.20 dB | **+1.62 dB** |
+| en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | 0 and 0 ns | | | |
+| Control logic: bench failures, unknown outputs after reset (Icarus) | none | 0 and 0 | | | |
+| Control logic flow on sky130hd: routing and antenna violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | none, 0 ns or more | 0, +0.893 ns, +0.146 ns | | | |
 
-Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. These rows, and every part of the specification that is not built yet (the model's block parameters and agreement rows, the control logic and its flow, the detector's extraction in the whole-circuit benches, the datasheet and two planted faults), are listed with their figures in `signoff/pending`, which CI prints.
+Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. The loop model's low band reads 1.6 dB high at ff_cold; its three attempts are there too. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
+
+`make model` also runs studies too long for CI on the loop model at tt (`build/model/studies.txt`, from `model/studies.py`). The largest load that keeps 6 dB is 39.5 mA with two pairs in the high band and 16.7 mA with one pair in the low band, against 27.8 and 5.7 mA from the dump equation of `model/charge.py` alone. Loads from 0.1 to 1.5 times the specification's never ring the rail harder than passive, and a network resonant from 0.8 to 1.2 times the band centre keeps 3.9 dB or more (high band) and 6.2 dB or more (low band). One result misses, and stands in `signoff/pending`: with the low band's own network and the load moved to 0.80, 0.85 or 1.20 times its resonance, the damper rings the rail harder than passive decap (-3.6 to -1.9 dB). A 250 MHz clock gated on 2 cycles in 5 gets only 0.1 dB of suppression in the high band. The false-trigger rate estimated from the detector's `.noise` (Rice's formula on the level path alone) is below 10^-3900 per second, an estimate and not a simulation.
 
 ![High band at tt](doc/suppression_high_tt.png)
 
@@ -54,7 +61,7 @@ The four core blocks are drawn with gdstk by one script each in `layout/`, and e
 | caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
 | caulkrail_detector | 183.9 x 191.3 um | 1,723 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.10 ns** |
 
-The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet: its drawn wiring puts the phase path's zero-crossing event 1.4 to 2 ns later than on the schematic and slows the level path by up to 0.33 ns at ss_cold, which would undo the delay trim, so the whole-circuit rows are still judged on its schematic until it is resized for its wiring (`signoff/pending`). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
+The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 
 ![Bias layout](doc/layout_caulkrail_bias.png)
 
@@ -66,7 +73,7 @@ The extracted bias, delay line and drivers are what every whole-circuit bench si
 
 ## Setting up and running
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with venv, and the `signoff` command, which this project uses as its sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow under `$FLOW_HOME`, Python 3 with venv, and the `signoff` command, which this project uses as its sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
 Two commands do the whole set-up and run on a fresh machine:
 
@@ -85,7 +92,11 @@ make test                          # draws the layout, runs the tests, then sign
 | `make trim-codes` | chooses the V_SW code at each process corner and rewrites `benches/trim_code.inc` |
 | `make dtrim-codes` | chooses the delay code at each process corner and rewrites `benches/dtrim_code.inc` |
 | `make rtrim-codes` | chooses the restore code at each process corner and rewrites `benches/rtrim_code.inc` |
-| `make model` | runs the loop model's calibration on the first circuit and its candidate loops, into `build/model/` |
+| `make model` | runs the loop model's calibration on the first circuit, its candidate loops and the studies too long for CI (gated-clock loads, sweeps of load amplitude and of resonance off band centre, the largest suppressible load per band and pair count, and a false-trigger estimate from the detector's `.noise`), into `build/model/`; the agreement rows are the command bench `model` of the sign-off |
+| `make logic` | compiles and runs the control logic's self-checking bench and reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on the control logic for sky130hd in `build/flow/` and times it at both corners |
+| `make curves` | simulates the datasheet's curves at tt (V_SW against code, charge against droop) into `build/curves/` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the sign-off run's tables, the curves and the model's studies, making any that is missing first |
 | `make crossings` | runs each block bench at the crossing corners and rewrites `doc/crossings.rst` |
 | `make tables` | writes the gm/ID, starved-stage delay, joining-gate conductance and band-capacitor tables used for sizing to `build/tables/` |
 
@@ -104,7 +115,9 @@ The three trim procedures run at 27 C and 1.8 V with mismatch off, through `sign
 | rtrim0, rtrim1 | input | restore trim code: 132, 103, 85 or 71 ohm at tt from each moving node to its rail |
 | fire | output | high while a droop is being damped |
 
-Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 3) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`).
+Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 3) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000; the control logic does this by itself. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`).
+
+The control logic `caulkrail_ctrl` (`rtl/caulkrail_ctrl.sv`, synthesisable SystemVerilog) holds en, band and the three trim codes behind a small APB-style port (`clk`, `rst_n`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`) and drives the analog pins of the same names. Its registers are CTRL (0x0: en in bits 2:0, band in bit 3, reset 0x08), TRIM (0x1: trim in 2:0, dtrim in 6:4, reset 0x04), RTRIM (0x2: rtrim in 1:0), STATUS (0x3: busy in bit 0, a sticky fire flag in bit 1, write 1 to clear) and COUNT (0x4: clock cycles with a caught fire, saturating at 255, any write clears). A write that changes band or a trim code drives en to 000, waits a fixed 20 cycles (200 ns at 100 MHz, longer than a low-band period, the 41 ns hold delay and the restore), applies the setting, waits 20 cycles more and drives en again. It never waits for fire to stay low, since a clock-locked load can keep fire pulsing for ever. Write band and en together in one CTRL write. fire is caught by a flop that fire sets asynchronously, so a 2.5 ns pulse between clock edges is never lost, and a two-flop synchroniser feeds the flag and the count; the flag also records fires while en = 000. rst_n must be held low across one rising edge of clk. `doc/datasheet.md` has the full register table.
 
 The detector has two paths. The level path band-passes the rail, with a high-pass at the band's resonance and low-pass poles from the rail filter and the first stage, and a trimmed offset current at the input of a resistive-feedback inverter sets V_SW, so a matched inverter trips when the rail droops past V_SW. The phase path AC-couples a copy of the rail into a self-biased inverter and two matched stages, whose zero crossing leads the trough by about 1.3 ns at tt (high band) at any ring amplitude. det rises when both agree, so a large ring is timed on its phase and a small one on its level. The delay line passes det through two current-starved stages whose load is set by band and by the delay trim. Each driver joins its pair through an lvt transmission gate in S, restores through P, a poly resistor set by the restore trim, and closes the 5 ohm hold H only after about 41 ns without a firing, so a pair that fires every cycle restores through P alone.
 
@@ -131,35 +144,42 @@ Each block has a bench of its own that runs at any corner (`signoff sim signoff/
 
 ## Sign-off
 
-`signoff/caulkrail.toml` holds every locked row of the specification (`signoff/caulkrail.limits.toml`, an exact copy of the locked file) and the benches that feed them. It is of kind `models`: the rows judge transistor-level benches on the extracted bias, delay line and drivers and on the schematic of the detector and switches. It adds its own rows: the suppression deck reads 0 dB with fire held low on both networks (`suppression_null`), and the low-band load step must also settle at trim code 0, the lowest V_SW (`loop_settling_low_code0`). Each drawn block has a configuration of kind `analog` of its own, with DRC, LVS, extraction and one row.
+`signoff/caulkrail.toml` holds every locked row of the specification (`signoff/caulkrail.limits.toml`, an exact copy of the locked file) and the benches that feed them. It is of kind `models`: the rows judge transistor-level benches on the extracted bias, delay line and drivers and on the schematic of the detector and switches, the loop model against those benches (the command bench `model`), and the control logic's bench, reset test and flow (commands with no corners). It adds its own rows: the suppression deck reads 0 dB with fire held low on both networks (`suppression_null`), the low-band load step must also settle at trim code 0, the lowest V_SW (`loop_settling_low_code0`), and en written from 011 to 001 at ten phases of the firing period must neither cut an S pulse nor let S overlap P or H (`en_write_cut`, `en_write_overlap`, tt). Each drawn block has a configuration of kind `analog` of its own, with DRC, LVS, extraction and one row.
 
-Two planted faults check the checks. Each is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug:
+Four planted faults check the checks. Each is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| one always-on unit of the detector's offset current at a tenth of its length | `tests/faults/offset_unit_length.patch` | `vsw_max` (62.7 to 68.1 mV) |
+| one always-on unit of the detector's offset current at a tenth of its length | `tests/faults/offset_unit_length.patch` | `vsw_max` |
 | the contact that makes the bias's reference a diode left out of the layout | `tests/faults/bias_diode_contact.patch` | LVS of `caulkrail_bias` |
+| the joining gate's pfet on sn instead of sp, which moves the switch conductance that the model takes | `tests/faults/switch_pfet_gate.patch` | `charge_boost` (the dump reads -0.95 times the held pair's charge at tt) |
+| the control logic's second wait loaded one cycle short | `tests/faults/ctrl_short_settle.patch` | `logic_bench` |
 
 `make test` draws the layout, runs pytest on `tests/` and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and runs `make test`.
 
 ## Run time
 
-CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 18 min 34 s and 126 CPU-minutes on 8 cores. The sign-off run of `signoff/caulkrail.toml` took 944 s for its rows and 84 s for the planted fault, the four block configurations about 1 min together, pytest 17 s and the Python set-up about 20 s. The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster. The whole-circuit runs have grown from the first circuit's because the drawn blocks are now simulated from their extraction.
+CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took CI_TIME on 8 cores. The sign-off run of `signoff/caulkrail.toml` alone took 25 min 10 s and 167 CPU-minutes on the working tree before it (1303 s for its rows, 206 s for its three planted faults). The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster; a run's time is the span of the files it wrote.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|
-| step | 12 | 86 to 218 s | 35.4 |
-| suppression | 9 | 97 to 262 s | 27.0 |
-| false_trigger | 8 | 137 to 208 s | 23.1 |
-| trough | 4 | 226 to 244 s | 15.9 |
-| vsw | 20 | 35 to 46 s | 14.0 |
-| boost | 4 | 24 to 28 s | 1.7 |
+| step | 12 | 93 to 291 s | 38.4 |
+| model | 4 | 475 to 601 s | 35.0 |
+| suppression | 9 | 138 to 247 s | 28.5 |
+| false_trigger | 8 | 132 to 173 s | 20.4 |
+| vsw | 20 | 33 to 40 s | 12.4 |
+| trough | 4 | 162 to 210 s | 12.3 |
+| en_write | 10 | 60 to 76 s | 11.2 |
+| flow | 1 | 101 s (2 cores) | 1.7 |
+| boost | 4 | 22 to 23 s | 1.5 |
 | startup | 4 | 4 to 5 s | 0.3 |
-| iq, stability | 5 | 2 s or less | 0.1 |
+| iq, stability, logic | 6 | 2 s or less | 0.1 |
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan before design and in each later change of the architecture, with the fix and the run that covers each.
 - `doc/design_notes.rst`: each design failure met while building, with cause and fix, and the loop model's calibration.
 - `doc/crossings.rst`: every block bench's figures at the crossing corners (generated by `make crossings`).
-- `model/`: the loop model (`loop.py`), its calibration on the first circuit (`calibration.py`) and the candidate loops it compared (`candidates.py`).
+- `doc/datasheet.md`: the datasheet, generated by `doc/datasheet.py` (`make datasheet`) from the sign-off run's tables.
+- `model/`: the loop model (`loop.py`), the present circuit as a loop (`circuit.py`), the charge equations (`charge.py`), the model bench that feeds it block figures at each corner (`bench.py`), the studies that `make model` runs (`studies.py`), its calibration on the first circuit (`calibration.py`) and the candidate loops it compared (`candidates.py`).
+- `rtl/` and `flow/`: the control logic, its bench, reference model and reset test, and its OpenROAD flow.

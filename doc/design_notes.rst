@@ -92,9 +92,17 @@ Extracted detector in the whole-circuit benches (not taken)
    settles. The schematic detector does the same with its delay trim two
    codes later (``step``, tt, dtrim_fixed=3, about 0.55 ns later: 13 late
    firings; 0 at the selected code), so a level path half a nanosecond late
-   is enough for the loop to ring on its own. The whole-circuit benches stay
-   on the committed detector's schematic, and the resized design is not
-   taken; the level path's coupling and drive come first (signoff/pending).
+   is enough for the loop to ring on its own. Two more runs of the resized
+   detector did not clear it: with the NOR beside the phase stacks, 14 late
+   firings at tt and 2.05 dB at ss_hot in the high band; with the high-band
+   coupling at 15 um (phase event 0.97 and 1.37 ns ahead of the trough at
+   tt on 20 and 100 mV rings, near the committed schematic's 1.14 and
+   1.49 ns, det 1.20 ns ahead on the 91 mV ring against 1.34 ns), 14 late
+   firings at tt again. So the lag is not the whole cause; what else the
+   extraction adds to the loop (for instance the rail's own steps coupled
+   into the level path through the drawn wiring) is not yet found. The
+   whole-circuit benches stay on the committed detector's schematic, and the
+   resized design is not taken (signoff/pending).
    The resized detector also needed 264 uA in its phase path at ff_cold,
    which put the quiet supply's drop at 63 mV against the plan's 50 mV, and
    the quiescent current at tt at 316 uA.

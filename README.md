@@ -159,7 +159,7 @@ Four planted faults check the checks. Each is a patch that signoff applies to a 
 
 ## Run time
 
-CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took CI_TIME on 8 cores. The sign-off run of `signoff/caulkrail.toml` alone took 25 min 10 s and 167 CPU-minutes on the working tree before it (1303 s for its rows, 206 s for its three planted faults). The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster; a run's time is the span of the files it wrote.
+CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 36 min 36 s and 223 CPU-minutes on 8 cores, with rc 0: pytest 122 passed, `signoff/caulkrail.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending` (1917 s for its rows, 167 s for its three planted faults, all caught), caulkrail_bias, caulkrail_delay and caulkrail_driver SIGNOFF PASS, caulkrail_detector SIGNOFF OPEN. Other simulations shared the machine for part of that run, so it is over the plan's 20 minutes and 6 minutes over the 30 minutes that CI is kept to; the model bench adds 35 CPU-minutes to the earlier runs' 126. The sign-off run of `signoff/caulkrail.toml` alone took 25 min 10 s and 167 CPU-minutes on the working tree before it (1303 s for its rows, 206 s for its three planted faults). The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster; a run's time is the span of the files it wrote.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|

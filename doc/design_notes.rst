@@ -98,11 +98,22 @@ Extracted detector in the whole-circuit benches (not taken)
    coupling at 15 um (phase event 0.97 and 1.37 ns ahead of the trough at
    tt on 20 and 100 mV rings, near the committed schematic's 1.14 and
    1.49 ns, det 1.20 ns ahead on the 91 mV ring against 1.34 ns), 14 late
-   firings at tt again. So the lag is not the whole cause; what else the
-   extraction adds to the loop (for instance the rail's own steps coupled
-   into the level path through the drawn wiring) is not yet found. The
-   whole-circuit benches stay on the committed detector's schematic, and the
-   resized design is not taken (signoff/pending).
+   firings at tt again. The extraction of that last detector was then run
+   with parts of its wiring capacitance taken out (``step``, tt, high band,
+   the project's own netlist given to signoff as the detector's
+   extraction): without the 85 fF to the rail, or without every coupling
+   between two signal nets (357 fF), the loop still rang (14 late
+   firings); without the 298 fF on the phase path (z, p, s1 to s4), 14;
+   without the 258 fF on the level path's input network (filt, node_a and
+   the offset and band nodes), 13; without the 55 fF on x, y, g, d1, d2,
+   det and the NOR's inner node, none, as on the schematic; and without
+   either half of those 55 fF alone (28 fF on x, y and cflow, or 31 fF on
+   g, d1, d2, det and the NOR), 14 again. So the first stage's output and
+   the comparator and buffer after it, together, are what the loop cannot
+   spare: the level delay from the first stage to det, the detector's own
+   row, is the fix to make before the extraction can stand in the
+   whole-circuit benches. They stay on the committed detector's schematic,
+   and the resized design is not taken (signoff/pending).
    The resized detector also needed 264 uA in its phase path at ff_cold,
    which put the quiet supply's drop at 63 mV against the plan's 50 mV, and
    the quiescent current at tt at 316 uA.

@@ -226,7 +226,7 @@ These items stand in `signoff/pending` beside the unmet rows above, and CI print
 | Item | State |
 |---|---|
 | `caulkrail_detector:spec:level_delay` | the extracted detector takes 1.095 ns from the level crossing to det at ss_cold against 1.0 ns (0.69 ns at tt, 0.99 at ss_hot, 0.51 at ff_cold; signoff run of signoff/caulkrail_detector.toml, extracted); the drawn wiring on g, d1, d2 and y adds about 0.33 ns at ss_cold to the schematic's 0.77 ns; three attempts on a resized detector are recorded in doc/design_notes.rst (level buffer's second inverter twice as wide 1.092 ns, its first at 0.7 times 1.108 ns, the gain stage at 0.5 to 2 times on the schematic at most 0.07 ns earlier) |
-| `layout` | make layout: all four core blocks are drawn with gdstk and pass Magic and KLayout DRC, netgen LVS and C-only extraction in their own configurations (the detector's one row is listed above); every whole-circuit bench simulates the extracted bias, delay line and drivers, but not the detector. A resized detector was drawn, extracted and run through the whole sign-off (doc/design_notes.rst, Extracted detector in the whole-circuit benches): its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, the phase path's edges coupling into x, y and g, and with it the loop rang on its own after the load step (12 to 14 late firings at every corner), trough_timing read 0.93 ns at ss_hot and the high band 1.96 dB there; with the phase event brought back to the schematic's timing the loop still rang (14 late firings at tt), so the cause is not found yet, and the whole-circuit rows are still judged on the committed detector's schematic; the core (bias, delay line, three drivers, detector at 183.9 x 191.3 um) comes to about 45,000 um2 against the plan's 200 x 200 um |
+| `layout` | make layout: all four core blocks are drawn with gdstk and pass Magic and KLayout DRC, netgen LVS and C-only extraction in their own configurations (the detector's one row is listed above); every whole-circuit bench simulates the extracted bias, delay line and drivers, but not the detector. A resized detector was drawn, extracted and run through the whole sign-off (doc/design_notes.rst, Extracted detector in the whole-circuit benches): its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, the phase path's edges coupling into x, y and g, and with it the loop rang on its own after the load step (12 to 14 late firings at every corner), trough_timing read 0.93 ns at ss_hot and the high band 1.96 dB there; with the phase event brought back to the schematic's timing the loop still rang (14 late firings at tt), and it stopped ringing only when the 55 fF of drawn wiring on x, y, g, d1, d2 and det was taken out of the extraction, so the level path from the first stage to det (the detector's level_delay row above) must be made faster for its wiring first; until then the whole-circuit rows are judged on the committed detector's schematic; the core (bias, delay line, three drivers, detector at 183.9 x 191.3 um) comes to about 45,000 um2 against the plan's 200 x 200 um |
 | `layout_configurations` | signoff/caulkrail_bias.toml, caulkrail_driver.toml, caulkrail_delay.toml and caulkrail_detector.toml exist with one row each; the layout key of caulkrail_detector in signoff/caulkrail.toml waits for the level path's fix (see layout) |
 | `lowest_code_high` | the high band at trim code 0 after the 60 mA step (the lowest V_SW, about 13 mV at tt) is not a row yet: 15, 16 and 13 late firings at tt, ff_cold and ss_hot (step with trim_fixed=0, signoff sim, detector schematic); the loop model clears it only with a second pair that restacks above a fixed threshold of about 33 mV, which is not built |
 | `detuned_low_band` | make model's studies (loop model at tt, model/studies.py): with the load moved off the low band's resonance on the band's own network, the damper rings the rail harder than passive decap at 0.80, 0.85 and 1.20 f0 (-3.61, -1.95 and -1.97 dB; best elsewhere in the sweep 0.90 to 1.15 f0); it fires about once a load cycle on a ring of 53 to 70 mV there; no run of the transistors covers it yet |

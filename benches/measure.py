@@ -324,11 +324,10 @@ def en_write(waves, write, supply, match=1e-9, cut=0.3e-9, onset=0.25):
         return on_intervals(time, waves[f"sn{pair}"] > 0.5 * supply)
 
     reference = s_pulses(0)
-    cut_pulses, after = 0, 0
+    cut_pulses = 0
     for start, end in s_pulses(1):
         if end < write:
             continue
-        after += 1
         partner = [e for s, e in reference if abs(s - start) <= match]
         if not partner or end < partner[0] - cut:
             cut_pulses += 1

@@ -20,10 +20,11 @@ BAND_CENTRE_HZ = {1: 100e6, 0: 40.8e6}
 BOX = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40.0, 125.0)]
 
 
-# V_SW step per code, from a run of every code at tt (benches/curves.py:
-# 3.8 mV a code at 27 C and 1.8 V, high band, extracted detector). Only the
-# code arithmetic uses it, and the check run measures the step at the run's
-# own corner.
+# V_SW step per code for the code arithmetic alone: 3.8 mV a code was read
+# from a run of every code at tt with a drawn detector, and the schematic
+# gives 3.4 mV (benches/curves.py, 27 C, 1.8 V, high band). Either puts the
+# first guess within a code, and the check run measures the step at the
+# run's own corner and moves to the nearer neighbour.
 STEP_MV = 3.8
 
 # Ramp of the rail sine amplitude (mV), widened once if V_SW falls outside it.

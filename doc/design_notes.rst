@@ -460,3 +460,35 @@ False-trigger run time
    against a budget of 45 s. A 40 ps limit (25 points a period of the 1 GHz
    sine) gave the same figures (no firing, twin ring 3.64 mV, high band) in
    73 s.
+
+Inner probes on a drawn or planted netlist
+   With the detector extracted, ``vsw`` stopped on its probe of node_a, and
+   under a planted fault the extraction names only the nets labelled in the
+   top cell, so no inner probe can stand in a command bench. The probe only
+   gave the first guess of the trim arithmetic; ``vsw`` now takes a fixed
+   step for that guess and its check run measures the real one.
+
+Probe of the quiet supply inside the top level
+   signoff maps a probe such as v(xdet.xcore.z) onto an extraction only when
+   xdet is an instance in the deck itself; ``startup`` reaches the detector
+   through the rail network and the top level, and failed on vquiet. Listing
+   the top level as a cell made the probe map, but a listed parent hides its
+   children's layouts, so every block ran on its schematic (the run's netlist
+   held schematics only). The detector's core now brings its quiet supply out
+   as xcore_vquiet, the name that the flat extraction gives the net, so one
+   name serves both netlists, and the top level is not a cell.
+
+Model bench's own decks
+   The model bench inlines a bench deck's includes and left out every
+   schematic of spice/ whose subcircuits the netlist already held. The
+   detector's file also defines its core, which the extraction lacks, so the
+   first sign-off run of the bench stopped at every corner. A schematic is
+   now left out when the netlist defines the cell it is named after, and
+   inlined when it defines none of its subcircuits.
+
+Overlap counted from conduction onset
+   The first en-write figure counted S against P or H from a quarter of the
+   gate swing and read 0.49 ns at every phase: one 25 ps print step at each
+   of the run's firings, where P's gates leave and S's arrive near
+   threshold, also before the write. The row counts at half swing, the
+   gates' logic level, and the onset figure is printed for information.

@@ -207,28 +207,26 @@ def amplitude_cases():
     return cases
 
 
-def resonance_cases():
-    """The network's inductance moved so that it resonates at k f0, the load at the new resonance."""
+def off_centre_cases(study):
+    """A load at k f0 of the band's specification's amplitude.
+
+    "resonance": the network's inductance moved so that it resonates at k f0,
+    the load at the new resonance. "detuned": the band's own network, the
+    load moved off its resonance to k f0.
+    """
     cases = []
     for band in BANDS:
         for factor in DETUNINGS:
             load = Sine(SPEC_LOAD[band], factor * centre(band))
-            what = (f"network resonant at {factor:.2f} f0 ({load.frequency / 1e6:.2f} MHz), "
-                    f"{1e3 * load.peak:.1f} mA sine there")
-            cases.append(Case(f"resonance_{BANDS[band]}_{factor:.2f}f0", "resonance", band, load, what,
-                              resonance=factor))
-    return cases
-
-
-def detuned_cases():
-    """The band's own network, the load moved off its resonance to k f0."""
-    cases = []
-    for band in BANDS:
-        for factor in DETUNINGS:
-            load = Sine(SPEC_LOAD[band], factor * centre(band))
-            what = (f"{1e3 * load.peak:.1f} mA sine at {factor:.2f} f0 ({load.frequency / 1e6:.2f} MHz) "
-                    f"on the band's network")
-            cases.append(Case(f"detuned_{BANDS[band]}_{factor:.2f}f0", "detuned", band, load, what))
+            if study == "resonance":
+                what = (f"network resonant at {factor:.2f} f0 ({load.frequency / 1e6:.2f} MHz), "
+                        f"{1e3 * load.peak:.1f} mA sine there")
+                extra = {"resonance": factor}
+            else:
+                what = (f"{1e3 * load.peak:.1f} mA sine at {factor:.2f} f0 ({load.frequency / 1e6:.2f} MHz) "
+                        f"on the band's network")
+                extra = {}
+            cases.append(Case(f"{study}_{BANDS[band]}_{factor:.2f}f0", study, band, load, what, **extra))
     return cases
 
 
@@ -460,7 +458,7 @@ def main():
     # run the gated clocks, sweeps and search grid as one batch
     grid_cases = [search_case(band, pairs, factor * equation_load(band, pairs), f"grid_{factor:.2f}x")
                   for band in BANDS for pairs in PAIR_COUNTS for factor in GRID]
-    cases = gated_cases() + amplitude_cases() + resonance_cases() + detuned_cases() + grid_cases
+    cases = gated_cases() + amplitude_cases() + off_centre_cases("resonance") + off_centre_cases("detuned") + grid_cases
     print_line(f"studies: {len(cases)} model cases and {BISECTION_STEPS} bisection rounds on {args.jobs} jobs, "
                f"{1e12 * STEP:.0f} ps step, {1e9 * DURATION[1]:.0f} ns high band, {1e9 * DURATION[0]:.0f} ns low band")
     results = []

@@ -110,7 +110,7 @@ The three trim procedures run at 27 C and 1.8 V with mismatch off, through `sign
 | ibias | input | 10 uA reference current into the bias block |
 | band | input | 1 for the high band (near 100 MHz), 0 for the low band (near 41 MHz) |
 | en0, en1, en2 | input | enable of each pair; a change is latched only while the pair is idle |
-| trim0, trim1, trim2 | input | V_SW trim code, about 3.8 mV a step |
+| trim0, trim1, trim2 | input | V_SW trim code, about 3.4 mV a step at tt (14.3 to 37.9 mV over codes 0 to 7, `make curves`, schematic detector) |
 | dtrim0, dtrim1, dtrim2 | input | delay trim code, about 0.27 ns a step from the comparators to the joining gates |
 | rtrim0, rtrim1 | input | restore trim code: 132, 103, 85 or 71 ohm at tt from each moving node to its rail |
 | fire | output | high while a droop is being damped |

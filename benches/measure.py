@@ -248,7 +248,7 @@ def band_of(waves):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["suppression", "trough", "false_trigger", "step", "startup", "en_write"])
+    parser.add_argument("bench", choices=["suppression", "trough", "false_trigger", "step", "startup", "en_write", "reconfig", "en_latch"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -288,6 +288,11 @@ def measure(bench, folder):
         names = ["v(rail)"] + [f"{kind}{pair}" for pair in (0, 1) for kind in ("sn", "sp", "pn", "pp", "hn", "hp")]
         waves = read_waves(folder / "en_write.txt", names)
         return list(en_write(waves, marks["write"], marks["supply"]).items())
+    if bench == "reconfig":
+        waves = read_waves(folder / "reconfig.txt", RECONFIG_NAMES)
+        return list(reconfig(waves, marks).items())
+    if bench == "en_latch":
+        return list(en_latch(folder, marks).items())
     nodes = ["vbn", "vbp", "vquiet", "ioff"]
     waves = read_waves(folder / "startup.txt", ["v(rail)", "sn"] + nodes)
     return list(startup(waves, marks["ramp_end"], nodes).items())
@@ -341,6 +346,195 @@ def en_write(waves, write, supply, match=1e-9, cut=0.3e-9, onset=0.25):
     pulses_after = sum(1 for start, _ in s_pulses(1) if start > write + 2e-9)
     return {"cut_pulses": cut_pulses, "pair1_pulses_after_write": pulses_after,
             "overlap_ns": overlap * 1e9, "overlap_onset_ps": conduction * 1e12}
+
+
+RECONFIG_NAMES = (["v(rail)", "v(twin)", "fire"]
+                  + [f"{kind}{pair}" for pair in (0, 1, 2) for kind in ("sn", "hn", "hp", "a", "b")]
+                  + [f"{node}{copy}" for copy in ("", "_twin") for node in ("x", "y", "z", "vquiet", "vbn", "vbp")])
+
+
+def period_mean(time, values, period, start, stop, step=25e-12):
+    """Mean over one period centred on each point of a uniform grid from start to stop."""
+    grid = np.arange(start, stop, step)
+    taps = int(round(period / step))
+    if len(grid) <= taps:
+        raise MeasureError(f"window of {1e9 * (stop - start):.1f} ns is shorter than one period")
+    means = np.convolve(np.interp(grid, time, values), np.ones(taps) / taps, mode="valid")
+    return grid[taps // 2:taps // 2 + len(means)], means
+
+
+def reconfig(waves, marks, tolerance=5e-3):
+    """Drain margin of the first wait and the state of the detector and bias when en returns.
+
+    A pair is drained once its H gates are past 90 % of their swing and the
+    one-period means of a and of rail - b are within tolerance of zero, their
+    values in H, and stay so until en returns. The mean takes out the ring
+    current that H carries. The worst margin assumes en cleared just as the
+    last firing's fire edge rose, the latest clear that still lets a firing
+    through, since the driver's latch closes on that edge.
+    Nodes at en's return are one-period means just before it, against the
+    twin that held the new setting from the start under the same ring.
+    """
+    missing = [name for name in ("supply", "ring", "clear", "change", "return", "gain_y") if name not in marks]
+    if missing:
+        raise MeasureError(f"the marks lack {', '.join(missing)}")
+    time = waves["time"]
+    supply = marks["supply"]
+    period = 1.0 / marks["ring"]
+    clear, change, back = marks["clear"], marks["change"], marks["return"]
+
+    # last firing before the drain ends
+    starts = np.concatenate([crossings(time, waves[f"sn{pair}"], 0.5 * supply) for pair in (0, 1, 2)])
+    before = starts[(starts > clear - 3 * period) & (starts < change)]
+    if len(before) == 0:
+        raise MeasureError("no pair fired within three periods before en cleared, so the drain is not exercised")
+    edges_before = crossings(time, waves["fire"], 0.5 * supply)
+    edges_before = edges_before[edges_before <= before.max()]
+    if len(edges_before) == 0:
+        raise MeasureError("no fire edge before the last S pulse")
+    last_fire = float(edges_before.max())
+
+    # drained pairs
+    done, hold = clear, clear
+    for pair in (0, 1, 2):
+        t, a_mean = period_mean(time, waves[f"a{pair}"], period, clear - period, back)
+        _, b_mean = period_mean(time, waves["v(rail)"] - waves[f"b{pair}"], period, clear - period, back)
+        rail = np.interp(t, time, waves["v(rail)"])
+        gate_n = np.interp(t, time, waves[f"hn{pair}"])
+        gate_p = np.interp(t, time, waves[f"hp{pair}"])
+        held = (gate_n > 0.9 * rail) & (gate_p < 0.1 * rail)
+        restored = (np.abs(a_mean) < tolerance) & (np.abs(b_mean) < tolerance)
+        if not (held[-1] and restored[-1]):
+            raise MeasureError(f"pair {pair} is not held and restored when en returns")
+        unheld = np.flatnonzero(~held)
+        held_since = float(t[unheld[-1] + 1]) if len(unheld) else float(t[0])
+        off = np.flatnonzero((gate_n < 0.1 * rail) & (gate_p > 0.9 * rail) & (t < held_since))
+        turn_on = float(t[off[-1] + 1]) if len(off) else float(t[0])
+
+        # Skip the means that straddle H's turn-on, since a part period of
+        # the ring current through P reads as a false offset there.
+        judged = (t < turn_on - period / 2) | (t >= held_since + period / 2)
+        failing = np.flatnonzero(judged & ~restored)
+        restored_since = float(t[0])
+        if len(failing):
+            restored_since = float(t[np.flatnonzero(judged & (np.arange(len(t)) > failing[-1]))[0]])
+        done = max(done, held_since, restored_since)
+        hold = max(hold, held_since)
+
+    # threshold and bias against the twin
+    def shift(node):
+        _, own = window(time, waves[node], back - period, back)
+        _, twin = window(time, waves[f"{node}_twin"], back - period, back)
+        return float(np.mean(own) - np.mean(twin)), float(np.mean(twin))
+
+    gain = marks["gain_y"]
+    if not gain > 0:
+        raise MeasureError(f"rail-to-y gain of the twin is {gain}")
+    x_shift, x_twin = shift("x")
+    y_shift, y_twin = shift("y")
+
+    fires_after = starts[(starts > back) & (starts < time[-1])]
+    return {
+        "drain_ns": 1e9 * (done - clear),
+        "drain_margin_ns": 1e9 * (change - done),
+        "drain_margin_worst_ns": 1e9 * ((change - clear) - (done - last_fire)),
+        "last_fire_to_clear_ns": 1e9 * (clear - last_fire),
+        "fire_to_hold_ns": 1e9 * (hold - last_fire),
+        "fires_in_drain": int(np.sum((starts > clear) & (starts < change))),
+        "gain_y": gain,
+        "threshold_shift_mv": 1e3 * (x_shift - y_shift) / gain,
+        "threshold_twin_mv": 1e3 * (x_twin - y_twin) / gain,
+        "vquiet_shift_mv": 1e3 * shift("vquiet")[0],
+        "z_shift_mv": 1e3 * shift("z")[0],
+        "vbn_shift_mv": 1e3 * shift("vbn")[0],
+        "vbp_shift_mv": 1e3 * shift("vbp")[0],
+        "fires_after_return": len(fires_after),
+    }
+
+
+def en_latch(folder, marks, level=0.5, onset=0.1, cut=0.1e-9):
+    """S pulses of driver copies whose en changes at an offset from fire's rising edge.
+
+    A pulse is a first one when S stayed off through the fire pulse before, so
+    it starts from H, and a repeat otherwise, starting from P. Each pulse is
+    held to the median on-time of its own kind over the pulses outside the
+    written fire pulse, and is cut when it is more than cut shorter. A runt is
+    an S gate leaving its off rail by onset of the swing while S never reaches
+    half swing. Switches are on as in en_write, gates at half swing. Each
+    copy's offset and written pulse go to en_latch_copies.txt.
+    """
+    supply, write = marks["supply"], marks["write"]
+    copies = int(marks["copies"])
+    if copies < 1:
+        raise MeasureError("the marks give no copies")
+
+    pulses, runts, overlap, rows = [], 0, 0.0, []
+    for copy in range(copies):
+        name = f"{copy:02d}"
+        nodes = {kind: f"{kind}{name}" for kind in ("fire", "en", "sn", "sp", "pn", "pp", "hn", "hp")}
+        waves = read_waves(folder / f"en_latch_{name}.txt", list(nodes.values()))
+        time = waves["time"]
+
+        def switch_on(kind, share=level):
+            return (waves[nodes[f"{kind}n"]] > share * supply) | (waves[nodes[f"{kind}p"]] < (1 - share) * supply)
+
+        # offset of en from the written fire edge, both at half swing
+        fire_edges = crossings(time, waves[nodes["fire"]], 0.5 * supply, rising=True)
+        if len(fire_edges) < 3:
+            raise MeasureError(f"copy {name}: fire rises {len(fire_edges)} times in the run")
+        en = waves[nodes["en"]]
+        en_edges = np.concatenate((crossings(time, en, 0.5 * supply, True), crossings(time, en, 0.5 * supply, False)))
+        if len(en_edges) != 1:
+            raise MeasureError(f"copy {name}: en crosses half swing {len(en_edges)} times, not once")
+        written = int(np.argmin(np.abs(fire_edges - write)))
+        if abs(fire_edges[written] - write) > 0.5e-9:
+            raise MeasureError(f"copy {name}: no fire edge within 0.5 ns of the write")
+
+        # S pulses, each in the fire pulse that rose last before it
+        s_on = switch_on("s")
+        found = []
+        for start, end in on_intervals(time, s_on):
+            slot = int(np.searchsorted(fire_edges, start)) - 1
+            if slot < 0:
+                raise MeasureError(f"copy {name}: S is on at {1e9 * start:.3g} ns, before the first fire edge")
+            found.append((slot, start - fire_edges[slot], end - start))
+        slots = {slot for slot, _, _ in found}
+        for slot, delay, length in found:
+            pulses.append((name, slot == written, slot == 0 or slot - 1 not in slots, delay, length))
+
+        # runts and overlap
+        for start, end in on_intervals(time, switch_on("s", onset)):
+            if not np.any(s_on[(time >= start) & (time <= end)]):
+                runts += 1
+        step = np.diff(time, append=time[-1])
+        overlap += float(np.sum(step[s_on & (switch_on("p") | switch_on("h"))]))
+        rows.append((name, en_edges[0] - fire_edges[written], [(d, l) for s, d, l in found if s == written]))
+
+    # full pulse of each kind
+    full = {}
+    for first in (True, False):
+        lengths = [length for _, written, kind, _, length in pulses if kind == first and not written]
+        full[first] = float(np.median(lengths)) if lengths else None
+    cut_pulses, shortfall = 0, 0.0
+    for name, _, first, _, length in pulses:
+        if full[first] is None:
+            raise MeasureError(f"copy {name}: no {'first' if first else 'repeat'} pulse outside the written one to compare with")
+        shortfall = max(shortfall, full[first] - length)
+        if length < full[first] - cut:
+            cut_pulses += 1
+
+    # table of the written pulse
+    lines = ["copy offset_ps start_ps on_ps"]
+    for name, offset, written in rows:
+        if not written:
+            lines.append(f"{name} {1e12 * offset:.1f} none none")
+        for delay, length in written:
+            lines.append(f"{name} {1e12 * offset:.1f} {1e12 * delay:.1f} {1e12 * length:.1f}")
+    (folder / "en_latch_copies.txt").write_text("\n".join(lines) + "\n")
+
+    return {"cut_pulses": cut_pulses, "runt_pulses": runts, "overlap_ns": overlap * 1e9,
+            "full_first_ns": full[True] * 1e9, "full_repeat_ns": full[False] * 1e9,
+            "worst_shortfall_ns": shortfall * 1e9}
 
 
 def read_marks(path):

@@ -9,6 +9,7 @@ caulkrail suppression against the held-passive twin
 .include settings.sp
 .param fire_off = 0
 .param t_load = 20n
+.param detune = 1
 .param t_stop = {band > 0.5 ? 300n : 600n}
 .csparam t_stop = {t_stop}
 
@@ -38,12 +39,13 @@ Xplain supply plain plain_rail l_pkg={l_pkg}
 Rforce fire 0 {fire_off > 0.5 ? 1 : 1e12}
 Rforce_twin fire_twin 0 {fire_off > 0.5 ? 1 : 1e12}
 
-* resonant load at the passive resonance
-Iload rail 0 sin(0 {i_ring} {f0} {t_load})
-Iload_twin twin 0 sin(0 {i_ring} {f0} {t_load})
-Iload_plain plain 0 sin(0 {i_ring} {f0} {t_load})
+* resonant load at the passive resonance, or moved off it by detune
+Iload rail 0 sin(0 {i_ring} {detune*f0} {t_load})
+Iload_twin twin 0 sin(0 {i_ring} {detune*f0} {t_load})
+Iload_plain plain 0 sin(0 {i_ring} {detune*f0} {t_load})
 
 .control
+set num_threads=1
 save v(rail) v(twin) v(plain) v(band)
 tran 20p $&t_stop 0 50p
 set wr_singlescale

@@ -694,6 +694,11 @@ def write(args):
         ("High", "1", "1.5 nH, 1.69 nF, 0.28 ohm", "100 MHz", "011", "2"),
         ("Low", "0", "9 nH, 1.69 nF, 0.28 ohm", "41 MHz", "001", "1")]))
     add("")
+    add("Choose the band whose resonance is nearest the package's own. With the low band set on the high "
+        "band's 1.5 nH network, the pairs fire about 3 ns after each trough and the rail rings 238 to 252 mV "
+        "peak-to-peak against 179 to 199 mV with every pair held (`reconfig` with change 0 at tt, after en "
+        "returns), so a band that does not match the package is worse than en = 000.")
+    add("")
     add("Trim each part once at 27 C and 1.8 V. The trim procedures choose the codes for each process, and "
         "every whole-circuit bench uses the codes of its own process. `make trim-codes`, `make dtrim-codes` "
         "and `make rtrim-codes` choose them again and rewrite `benches/trim_code.inc`, `benches/dtrim_code.inc` "

@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each failure met while building caulkrail is kept here with its cause and
-its fix, block by block. Figures name the bench and corner that gave them,
-and all come from schematic runs.
+its fix, block by block. Figures name the bench and corner that gave them.
+Block runs are on the schematic unless a note says extracted. Whole-circuit
+runs made after the bias, delay line and drivers were drawn simulate those
+three extracted and the detector and switches on the schematic, as
+signoff/caulkrail.toml does.
 
 Detector
 --------
@@ -133,6 +136,25 @@ Level path slowed by its wiring (level_delay, three attempts)
    The row stays open in signoff/pending with the committed detector's
    1.095 ns.
 
+Where the committed detector's drawn wiring costs time
+   Extracted at tt (``det_cmp``, signoff/caulkrail_detector.toml, 91 mV
+   ring), the committed detector's level crossing leads the trough by
+   1.90 ns against 2.29 ns on its schematic, and its phase event by -0.50
+   and 0.07 ns on 20 and 100 mV rings against 1.14 and 1.49 ns. The same
+   extraction was run with single parts of its capacitance taken out (the
+   project's copy of the netlist given to signoff as the detector's
+   extraction, a study only). Without the 5.9 fF that couples x to y (4.3 fF
+   directly, where their tracks share the channel for 10 um and their
+   verticals run 1 um apart, and 1.6 fF through cflow), the level crossing
+   came to 2.01 ns, so that coupling, which nearly doubles the 4.5 fF of
+   feedback, is 0.11 ns of the level path's 0.39 ns. Without the 11.8 fF on
+   s1 (3.4 fF of it to z, where both run about 45 um in met4 to XRfb), the
+   phase event came to 0.47 and 0.99 ns, so s1, whose output resistance is
+   about 120 kohm, is about 1 ns of the phase path's 1.6 ns. A detector
+   whose extraction can stand in the whole-circuit benches needs XRfb beside
+   the phase inverters, x and y apart, and a level path faster by about
+   0.4 ns.
+
 Delay line
 ----------
 
@@ -237,6 +259,79 @@ Junction areas of the restore paths
    tt, within 0.01 ns of before), and the sign-off run then gave 6.85,
    3.85, 5.01 and 7.45 dB in the high band at tt, ss_hot, ss_cold and
    ff_cold (6.67, 3.86, 5.02 and 7.47 dB before).
+
+en change at fire's rising edge (en_latch, not met)
+   ``benches/en_latch.sp`` holds 65 copies of the driver, each with its
+   switch and MIM pair loaded as in ``driver`` and with its own fire and en.
+   fire pulses at 100 MHz with the detector's 3.7 ns width (``det_cmp``, tt,
+   high band) and 150 ps edges through 200 ohm. en steps once through
+   1 kohm with a 200 ps edge, falling (``en_rise=0``) or rising
+   (``en_rise=1``), at an offset from the third pulse's rising edge. The
+   offsets run from -800 to +300 ps in 20 ps steps and over the rest of the
+   period in 1 ns steps, measured at the driver's pins at half swing. The
+   fine steps start at -800 ps because the first tt run, which started at
+   -300 ps, was already cutting pulses there. The driver is simulated from
+   its extraction (its ``layout`` key in signoff/caulkrail.toml) and the
+   switch from its schematic.
+
+   A switch is on while its nfet gate is above half swing or its pfet gate
+   below it. Away from the en step, every pulse of one kind has the same
+   on-time to the 5 ps print step. A pulse that starts from H (the first
+   after a fire pulse without S) is 10 to 25 ps shorter than one that
+   starts from P, so each kind is held to its own full length. A pulse more
+   than 0.1 ns short of it is counted as cut. That is four times the
+   largest difference between the two kinds, and an eighth of the 0.8 ns
+   either way that ``trough_timing`` allows. A runt is an S gate that
+   passes 10 % of its swing without S coming on. Each line below comes from
+   the two runs ``signoff sim signoff/caulkrail.toml en_latch --corner C
+   --at en_rise=E``. Offsets are en against fire, and S starts are taken
+   from fire's edge (0.26, 0.35, 0.35 and 0.18 ns when undisturbed).
+
+   ========  ==========  ==========  ============  ============  ============  ==========
+   Corner    cut_pulses  overlap_ns  en falls,     S on in cut   en rises,     Latest S
+             (falls,     (falls,     cut window    pulses (ns)   late window   start (ns)
+             rises)      rises)      (ps)                        (ps)
+   ========  ==========  ==========  ============  ============  ============  ==========
+   tt        11, 6       0.235, 0    -347 to -147  0.36 to 0.89  -303 to -204  0.69
+   ss_hot    17, 13      0.465, 0    -446 to -126  0.43 to 1.43  -564 to -344  1.49
+   ss_cold   16, 12      0.205, 0    -546 to -246  0.64 to 3.07  -523 to -304  1.81
+   ff_cold   8, 3        0.13, 0.01  -288 to -148  0.32 to 0.59  -163 to -124  0.60
+   ========  ==========  ==========  ============  ============  ============  ==========
+
+   en_latch_cut fails in every run, en_latch_overlap fails whenever en falls
+   and, at ff_cold, when it rises, and no run has a runt. An en that falls
+   earlier than the window skips the pulse, and one that falls later leaves
+   it whole. An en that rises earlier than its window gives a full pulse,
+   and one that rises later gives none until the next fire pulse.
+
+   The waveforms show why. The latch is still open when en arrives, but en
+   takes 0.40 to 0.44 ns at tt (0.28 to 0.70 ns over the corners) to pass
+   the clocked inverter and the stage that drives enl's 50 fF, while S
+   starts 0.24 to 0.26 ns after fire. An en that arrives 0.15 to 0.35 ns
+   before fire's edge at tt is still taken by the latch, but it reaches the
+   first stage after S has started. A falling enl then ends S early, and P
+   and H come back as the joining gate lets them. Where enl passes half
+   swing within about 0.1 ns after fire, pn stalls above half swing (1.15
+   to 1.5 V in tt copies 23 to 25), because its fire and enl nfets are only
+   3 um and, once enl falls, only the sn pfet holds its pull-up off. sn
+   senses hn and the S request but not pn, so it rises through half swing
+   with the P nfet still on. The worst case is ss_hot copy 18 (-446 ps),
+   where sn peaks at 1.55 V for 150 ps with pn near 1.35 V and pp below
+   half swing, so both P devices conduct alongside TG_m's nfet. A
+   rising enl starts S late instead. P and H still go off first at half
+   swing, except in ff_cold copy 34 (-124 ps), where pn stays above half
+   swing for 10 ps after sn passes it.
+
+   Near the late end of each window the latch resolves slowly, since its
+   only feedback is the weak L = 0.5 um keeper. In ss_cold copy 26 (en
+   rising 284 ps ahead), enl stays between 0.50 and 0.77 V until the latch
+   reopens after the pulse. In copy 25 (304 ps ahead), it resolves after
+   about 1.5 ns and S starts 1.81 ns late. An offset between two 20 ps steps can therefore give an S
+   pulse of any length down to none, and the grid does not rule out a runt
+   there. The ten-phase ``en_write`` run moves its write 1 ns at a time,
+   more than any of these windows are wide, so it can step over them, and
+   at tt it did. The driver is not changed here, so en_latch_cut and
+   en_latch_overlap stay open.
 
 Whole circuit
 -------------
@@ -351,13 +446,109 @@ High band at the lowest code
    ``trim_fixed=0``, schematic detector). Two pairs move the rail about
    53 mV, more than twice V_SW, so a firing on a ring near threshold leaves a
    ring above it. The loop model clears it with a second pair that restacks
-   only above a fixed 33 mV, which is not built.
+   only above a fixed 33 mV, which is not built. The row
+   ``loop_settling_high_code0`` (tt and ff_cold) holds it. Three attempts at
+   tt (``step``, ``trim_fixed=0``, schematic detector and switches): the
+   longest restore (``rtrim_fixed=0``) gave 15 late firings, the earliest
+   delay code (``dtrim_fixed=0``) 16, and one pair (``en_code=1``) none,
+   with the second-cycle ringing 5.8 dB under passive. One pair's kick,
+   about half of two pairs' 53 mV, leaves a ring that dies below
+   threshold, which confirms the cause, but one pair alone is not the
+   recommended high-band setting, so the row stays open in
+   ``signoff/pending``.
 
 A ramp that never fires
    With the planted offset fault, V_SW rose past the first ramp and the vsw
    deck's measure of the first full pulse failed, which voided the run
    instead of widening the ramp, so the fault was not caught. The deck now
    measures the pulse only when det reaches 90 % of the rail at all.
+
+Load off the resonance
+   The suppression deck's ``detune`` parameter (default 1) multiplies the
+   frequency of its three load sines, so the load can be moved off f0 on the
+   band's own network. At detune = 1 the deck writes the same waveforms as
+   before, byte for byte, in both bands at tt. Each row below is one run of
+   ``signoff sim signoff/caulkrail.toml suppression --corner tt --at band=B
+   --at detune=D``, with the detector and switches on the schematic and the
+   bias, delay line and drivers extracted. supp_db is taken against the
+   held-passive twin and supp_plain_db against plain decap. The model
+   column is the loop model's detuned study for the same load
+   (model/studies.py, typical figures at tt). All figures are in dB, and a
+   negative one means that the damper rings the rail harder than the
+   reference.
+
+   ==== ====== ======= ============= =====
+   band detune supp_db supp_plain_db model
+   ==== ====== ======= ============= =====
+   low  0.80    0.00    0.07         -3.61
+   low  0.85   -1.83   -1.80         -1.95
+   low  0.90    1.66    1.87          1.29
+   low  0.95    3.45    4.18          3.87
+   low  1.00    6.05    7.52          6.86
+   low  1.05    5.16    6.27          5.55
+   low  1.10    2.63    3.30          2.68
+   low  1.15    0.14    0.64          0.13
+   low  1.20   -1.78   -1.50         -1.97
+   high 0.80    0.18    0.45          1.16
+   high 0.90    1.98    2.58          7.18
+   high 1.00    6.85    7.73          8.04
+   high 1.10    2.85    3.47          5.12
+   high 1.20   -2.34   -2.00          1.21
+   ==== ====== ======= ============= =====
+
+   The transistors ring the rail harder than passive decap at 0.85 f0 in
+   the low band (87.5 against 70.8 mV peak-to-peak) and at 1.20 f0 in both
+   bands (75.8 against 61.7 mV low, 165.5 against 126.4 mV high). From 0.85
+   to 1.20 f0 the low band follows the model within 0.81 dB. At 0.80 f0 the
+   detector never trips, neither on the settled 53 mV ring nor on the 67 mV
+   of the load's first cycles, so the rail stays passive where the model
+   fires 15 times and reads -3.61 dB. The model's high band stays above
+   passive at every detuning, while the transistors read 1.0 to 5.2 dB
+   lower off f0 and fall below passive at 1.20 f0.
+
+   The figure is the peak-to-peak of the last ten periods of f0, whatever
+   the load's frequency, and the model takes ten periods of the load. On
+   these runs the two windows agree within 0.01 dB. It counts the rail's
+   whole excursion, so at 1.20 f0 in the low band, where each cycle of the
+   switched rail swings only 53 to 60 mV against the twin's 61.7 mV,
+   alternate cycles sit at different levels and the rail spans 75.8 mV. The
+   firing pattern repeats every two to seven load cycles (202 ns at most,
+   at 0.85 f0 in the low band), inside the 245 ns window, and the start
+   transient has decayed by then (2L/R is 64 ns in the low band). Runs to
+   1.2 us (``--at t_stop=1.2e-6``) read -1.87 dB at 0.85 f0 and -1.78 dB at
+   1.20 f0 over their last 245 ns, against -1.83 and -1.78 dB at 600 ns, so
+   the default length stands. A pattern longer than the window would need
+   a longer run and window.
+
+   The waveforms of the worst low-band case were written from the same deck
+   with inner nodes added (tt, low band, detune = 0.85). The damper fires
+   five times in every seven load cycles, 31 and 54 ns apart, and the
+   pattern repeats every 202 ns. S closes within 1 ns of the switched
+   rail's trough, 0.10 to 0.26 of a load cycle after the load sine's rising
+   zero crossing, so up to the load current's peak. Each dump lifts the
+   rail about 25 mV within a nanosecond, S stays on about 4.6 ns, and the
+   restore through P then lasts about 30 ns, longer than the 28.8 ns load
+   period. H closes only in the 54 ns gaps. The step starts the network's
+   own 40.8 MHz ring, which slides against the 34.7 MHz response, so the
+   crests after a firing reach 1.842 V against the twin's 1.835 V and the
+   trough that fires next falls to 1.755 V against 1.765 V. The firings
+   pump the ring that they are meant to damp. The twin's own detector trips
+   now and then on its passive ring (11 times in 600 ns, its pairs held),
+   so at this detuning the passive ring sits on the threshold.
+
+   At 1.20 f0 (same setup, detune = 1.2) the low band fires on every other
+   load cycle, 40.8 ns apart and about 0.9 ns after the trough, and the
+   deepest trough comes two cycles after each firing, where the next one
+   fires. The high band fires on every load cycle (8.34 ns) at the trough.
+   S is on about 3.4 ns and P restores for only about 4.5 ns before the
+   next firing, so pair 0 swings between part-charged states (a0 from 0.28
+   to 0.89 V), and the rail leads the twin by about 1 ns.
+
+   With ``fire_off=1`` the two networks agree within 0.001 dB at every
+   detuning, but neither is passive. The delay line's output drives up to
+   3.8 mA into the 1 ohm that holds fire low, about 29 pC each load cycle at
+   0.90 f0 in the low band, and both rails then ring 130 mV against the
+   twin's 99 mV. That row checks the deck's symmetry only.
 
 Loop model
 ----------
@@ -492,3 +683,93 @@ Overlap counted from conduction onset
    of the run's firings, where P's gates leave and S's arrive near
    threshold, also before the write. The row counts at half swing, the
    gates' logic level, and the onset figure is printed for information.
+
+Setting change through the control sequence
+   ``reconfig`` drives the top cell's en, band and trim pins as the control
+   logic does (en to 000, 200 ns, the new band or trim, 200 ns, the new en)
+   while a band-centre load rings the rail and the pairs fire. Its
+   parameter ``change`` selects the case: 0 is band 1 to 0 (en 011 to 001),
+   1 is band 0 to 1 (en 001 to 011), and 2 and 3 move the high band's trim
+   from the selected code to code 0 and code 7. A band change runs on the
+   network of the band it leaves, because only there do the pairs fire up
+   to the clear, and that firing is what the first wait must drain. The
+   detector and switches are schematics and the bias, delay line and drivers
+   extracted, as signoff/caulkrail.toml simulates them. Every run below is
+   ``signoff sim signoff/caulkrail.toml reconfig --corner C --at change=N``
+   with the clear at phase 0.
+
+   A pair is drained when both H gates are past 90 % of their swing and the
+   one-period means of a and of the rail less b are within 5 mV of zero,
+   their values in H. The mean removes the ring current that P and H carry.
+   Means that straddle H's turn-on are skipped, because a part period of
+   the ring current through P reads as an offset there, so a restore that
+   is not judged done before H counts until half a period after H. The
+   margin assumes that en cleared at the last firing's fire edge, the latest
+   clear that still lets a firing through. No firing started after the
+   clear in any run.
+
+   ======= ==== ======== ============ ===========
+   corner  band H closed drained (ns) margin (ns)
+                (ns)
+   ======= ==== ======== ============ ===========
+   tt      high 49.7     49.7         150.3
+   tt      low  50.5     62.8         137.2
+   ss_hot  high 72.3     72.3         127.7
+   ss_hot  low  72.5     72.5         127.5
+   ss_cold high 67.0     67.0         133.0
+   ss_cold low  68.7     68.7         131.3
+   ff_cold high 35.0     40.0         160.0
+   ff_cold low  37.4     49.7         150.3
+   ======= ==== ======== ============ ===========
+
+   Times run from the last fire edge. The high band is change 0 (changes 2
+   and 3 gave the same figures) and the low band change 1. H closes later
+   than the driver's 41 ns at the slow corners, and the first wait still
+   keeps 127 ns. Where drained exceeds H closed, the skipped means around
+   H's turn-on account for the difference.
+
+   At en's return each node's one-period mean is compared with a twin on
+   its own copy of the network, which has held the new setting with
+   en = 000 from the start. For the 400 ns that en is 000 both rails carry
+   the same passive ring, so the twin gives the settled value under that
+   ring. The threshold is x - y referred to the rail by the twin's
+   rail-to-y gain at the new band's centre (3.06 to 3.61), taken from an
+   AC run after the transient. The same referral puts the twin's own
+   threshold at 32.0 mV at the selected code at tt, near the 30 mV trim
+   target, and at 14.4 and 39.3 mV at codes 0 and 7.
+
+   ======= ====== ============== ======= ======= ======= =======
+   corner  change threshold (mV) vquiet  z (mV)  vbn     vbp
+                                 (mV)            (mV)    (mV)
+   ======= ====== ============== ======= ======= ======= =======
+   tt      0      0.027          0.009   -0.043  0.055   -0.400
+   tt      1      -0.013         0.013   0.089   -0.026  0.182
+   ss_hot  0      0.043          0.031   -0.222  0.105   -0.634
+   ss_hot  1      -0.039         0.005   0.264   -0.045  0.282
+   ss_cold 0      0.016          0.008   -0.031  0.033   -0.212
+   ss_cold 1      -0.005         0.003   0.014   -0.014  0.089
+   ff_cold 0      0.012          -0.002  -0.022  0.023   -0.232
+   ff_cold 1      -0.008         0.010   0.057   -0.015  0.123
+   ======= ====== ============== ======= ======= ======= =======
+
+   The trim changes left under 0.01 mV on every node but z (0.05 mV at
+   ss_hot). In the waveforms of the band changes (ss_cold change 0, ss_hot
+   change 1) x - y and z join the twin's within one period of the change and
+   vquiet within about 40 ns, and the threshold is within 1 mV of the
+   twin's 20 ns after the change. The bias is slowest. Before the change
+   the delay line's band load gives vbn a baseline about 2 mV off the
+   twin's, and at ss_hot vbp starts 3.5 mV off and decays with about
+   100 ns, to the 0.63 mV above. The second wait therefore holds with a
+   wide margin at every corner.
+
+   The pairs and the rail behave as intended through the sequence. At
+   ss_hot in the low band, pair 0 fires on every other cycle before the
+   clear. After it, fire keeps pulsing on every cycle with no S, P returns
+   a0 and b0 to their rails within about 30 ns, H closes, and the rail's
+   ring grows to the twin's passive amplitude over about 150 ns. After en
+   returns in change 0, the low band runs on the high-band network and S
+   closes 2.9 ns after each trough (tt). That dump lands on the rising rail
+   and pumps the ring to 238 to 252 mV peak-to-peak, against 179 to 199 mV
+   for the passive twin, so a band that does not match the package rings
+   the rail harder than en = 000. The high band on the low-band network
+   (change 1) stays under passive.

@@ -172,9 +172,10 @@ independent reviewer. Rows 11 to 18 are that review's faults.
      - Not fixed. The loop model reproduces it at 18 mV in the high band and
        clears it with a second pair that restacks only above a fixed
        threshold of about 33 mV; that threshold is not built.
-     - ``step`` in the low band at trim code 0 (row
-       ``loop_settling_low_code0``); the high band at the lowest code is
-       listed in ``signoff/pending``.
+     - ``step`` at trim code 0 in the low band (row
+       ``loop_settling_low_code0``) and in the high band at tt and ff_cold
+       (row ``loop_settling_high_code0``, which misses and is listed in
+       ``signoff/pending``).
    * - 15
      - The 1 GHz budget used the old band-pass gain.
      - moderate
@@ -446,9 +447,12 @@ keeps pulsing in either band.
    * - 37
      - The first wait's margin is not shown at the slow corner.
      - minor
-     - 200 ns against the last firing plus 41 ns to H and about 30 ns of
-       restore. The low band and ss margins are not run; open.
-     - none yet; a driver and switch run with en stepped at fire's edge.
+     - 200 ns against the last firing plus the time to H and the restore.
+       From the last fire edge to every pair held in H and restored takes
+       40 to 72 ns over the corners and both bands, the longest at ss_hot,
+       which leaves at least 127 ns.
+     - ``reconfig`` at every corner with both band changes and both trim
+       changes (row ``reconfig_drain``).
    * - 38
      - Writes on a wait's last cycle could be lost or change the band before
        the pairs are in H.
@@ -468,10 +472,17 @@ keeps pulsing in either band.
      - The driver's en latch can close as en changes when fire is locked to
        the clock, and a partial S edge might overlap H.
      - moderate
-     - Open. The whole-circuit en write at ten phases shows no cut pulse and
-       no overlap at half swing at tt; the picosecond sweep at the corners is
-       not run.
-     - ``en_write`` (tt, ten phases); the sweep is not built.
+     - Open, not fixed. The sweep at every corner shows that en takes 0.28
+       to 0.70 ns through the latch to enl, longer than fire takes to start
+       S, so an en arriving 0.12 to 0.56 ns before fire's rising edge
+       reaches the first stage after S has started. A falling en then cuts
+       S to 0.32 to 3.07 ns, and where it cuts S shortest, sn rises with P
+       still on (up to 150 ps at half swing). A rising en starts S up to
+       1.81 ns late. The ten-phase en write at tt steps 1 ns and misses
+       these windows. See design notes, "en change at fire's rising edge".
+     - ``en_latch`` (every corner, en falling and rising, 20 ps steps from
+       -800 to +300 ps): en_latch_cut and en_latch_overlap not met.
+       ``en_write`` (tt, ten phases).
    * - 41
      - The count reads cycles with the synchronised copy high, so one
        isolated pulse counts about three and a low-band train reads as
@@ -489,8 +500,12 @@ keeps pulsing in either band.
      - The second wait's 200 ns is not shown to settle the bias and quiet
        supply after a band or trim change.
      - minor
-     - Open: no reconfiguration bench drives the top cell through a change.
-     - none yet.
+     - The 200 ns stands. When en returns, the level path's threshold is
+       within 0.05 mV (referred to the rail), the quiet supply within
+       0.04 mV and vbn and vbp within 0.7 mV of a twin that held the new setting from the start, at every corner.
+     - ``reconfig`` at every corner with both band changes and both trim
+       changes (rows ``reconfig_threshold``, ``reconfig_vbn`` and
+       ``reconfig_vbp``).
    * - 44
      - The plan lacks the dtrim and rtrim ports and a register table.
      - moderate

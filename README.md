@@ -33,16 +33,19 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simu
 | Phase margin of the first stage | 60 degrees or more | 98 deg | 104 deg | 96 deg | 97 deg |
 | Late firings after a 60 mA step, high band | none | 0 | **12** | **13** | 0 |
 | Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| Late firings after the step, high band, trim code 0 | none | **15** | | | **16** |
 | Start-up after a 1 us supply ramp | 2000 ns or less | 58 ns | 74 ns | 74 ns | 40 ns |
 | Model less transistors, high band | within 1.5 dB | +1.19 dB | +1.42 dB | +0.56 dB | +1.42 dB |
 | Model less transistors, low band | within 1.5 dB | +0.81 dB | +0.15 dB | -0.20 dB | **+1.62 dB** |
 | en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | 0 and 0 ns | | | |
+| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV | 128 ns; 0.04, 0.63 mV | 131 ns; 0.02, 0.21 mV | 150 ns; 0.01, 0.23 mV |
+| en stepped from 800 ps before to 300 ps after fire's edge, falling and rising: S pulses cut, S overlapping P or H (`en_latch`) | none | **11 and 6; 0.235 and 0 ns** | **17 and 13; 0.465 and 0 ns** | **16 and 12; 0.205 and 0 ns** | **8 and 3; 0.13 and 0.01 ns** |
 | Control logic: bench failures, unknown outputs after reset (Icarus) | none | 0 and 0 | | | |
 | Control logic flow on sky130hd: routing and antenna violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | none, 0 ns or more | 0, +0.893 ns, +0.146 ns | | | |
 
-Figures in bold miss the specification. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. The loop model's low band reads 1.6 dB high at ff_cold; its three attempts are there too. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
+The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the same netlists; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. Figures in bold miss the specification or a row of the project's own. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. The loop model's low band reads 1.6 dB high at ff_cold; its three attempts are there too. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
 
-`make model` also runs studies too long for CI on the loop model at tt (`build/model/studies.txt`, from `model/studies.py`). The largest load that keeps 6 dB is 39.5 mA with two pairs in the high band and 16.7 mA with one pair in the low band, against 27.8 and 5.7 mA from the dump equation of `model/charge.py` alone. Loads from 0.1 to 1.5 times the specification's never ring the rail harder than passive, and a network resonant from 0.8 to 1.2 times the band centre keeps 3.9 dB or more (high band) and 6.2 dB or more (low band). One result misses, and stands in `signoff/pending`: with the low band's own network and the load moved to 0.80, 0.85 or 1.20 times its resonance, the damper rings the rail harder than passive decap (-3.6 to -1.9 dB). A 250 MHz clock gated on 2 cycles in 5 gets only 0.1 dB of suppression in the high band. The false-trigger rate estimated from the detector's `.noise` (Rice's formula on the level path alone) is below 10^-3900 per second, an estimate and not a simulation.
+`make model` also runs studies too long for CI on the loop model at tt (`build/model/studies.txt`, from `model/studies.py`). The largest load that keeps 6 dB is 39.5 mA with two pairs in the high band and 16.7 mA with one pair in the low band, against 27.8 and 5.7 mA from the dump equation of `model/charge.py` alone. Loads from 0.1 to 1.5 times the specification's never ring the rail harder than passive, and a network resonant from 0.8 to 1.2 times the band centre keeps 3.9 dB or more (high band) and 6.2 dB or more (low band). One result misses, and stands in `signoff/pending`: with the load moved off the band's own resonance, the damper rings the rail harder than passive decap. On transistors at tt (the suppression deck with its `detune` parameter) that happens at 0.85 and 1.20 times the resonance in the low band (-1.83 and -1.78 dB) and at 1.20 times in the high band (-2.34 dB); the model finds the low band's misses within 0.8 dB, reads -3.61 dB at 0.80 times where the transistors never fire, and misses the high band's. A 250 MHz clock gated on 2 cycles in 5 gets only 0.1 dB of suppression in the high band. The false-trigger rate estimated from the detector's `.noise` (Rice's formula on the level path alone) is below 10^-3900 per second, an estimate and not a simulation.
 
 ![High band at tt](doc/suppression_high_tt.png)
 
@@ -61,7 +64,7 @@ The four core blocks are drawn with gdstk by one script each in `layout/`, and e
 | caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
 | caulkrail_detector | 183.9 x 191.3 um | 1,723 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.10 ns** |
 
-The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
+The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which runs about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y, so the next layout places that resistor beside the phase inverters and keeps x and y apart. Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 
 ![Bias layout](doc/layout_caulkrail_bias.png)
 
@@ -115,7 +118,7 @@ The three trim procedures run at 27 C and 1.8 V with mismatch off, through `sign
 | rtrim0, rtrim1 | input | restore trim code: 132, 103, 85 or 71 ohm at tt from each moving node to its rail |
 | fire | output | high while a droop is being damped |
 
-Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 3) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000; the control logic does this by itself. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`).
+Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 3) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000; the control logic does this by itself. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`). Note also that an en change arriving 0.12 to 0.56 ns before a fire edge can cut that S pulse short or start it late, and when en falls S can overlap P for up to 0.15 ns (`en_latch`, listed in `signoff/pending`); the control logic's en writes are not timed against fire, so such a pulse can happen once at each setting change.
 
 The control logic `caulkrail_ctrl` (`rtl/caulkrail_ctrl.sv`, synthesisable SystemVerilog) holds en, band and the three trim codes behind a small APB-style port (`clk`, `rst_n`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`) and drives the analog pins of the same names. Its registers are CTRL (0x0: en in bits 2:0, band in bit 3, reset 0x08), TRIM (0x1: trim in 2:0, dtrim in 6:4, reset 0x04), RTRIM (0x2: rtrim in 1:0), STATUS (0x3: busy in bit 0, a sticky fire flag in bit 1, write 1 to clear) and COUNT (0x4: clock cycles with a caught fire, saturating at 255, any write clears). A write that changes band or a trim code drives en to 000, waits a fixed 20 cycles (200 ns at 100 MHz, longer than a low-band period, the 41 ns hold delay and the restore), applies the setting, waits 20 cycles more and drives en again. It never waits for fire to stay low, since a clock-locked load can keep fire pulsing for ever. Write band and en together in one CTRL write. fire is caught by a flop that fire sets asynchronously, so a 2.5 ns pulse between clock edges is never lost, and a two-flop synchroniser feeds the flag and the count; the flag also records fires while en = 000. rst_n must be held low across one rising edge of clk. `doc/datasheet.md` has the full register table.
 

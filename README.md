@@ -38,7 +38,7 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simu
 | Model less transistors, high band | within 1.5 dB | +1.19 dB | +1.42 dB | +0.56 dB | +1.42 dB |
 | Model less transistors, low band | within 1.5 dB | +0.81 dB | +0.15 dB | -0.20 dB | **+1.62 dB** |
 | en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | 0 and 0 ns | | | |
-| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV | 128 ns; 0.04, 0.63 mV | 131 ns; 0.02, 0.21 mV | 150 ns; 0.01, 0.23 mV |
+| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV | 127 ns; 0.04, 0.63 mV | 131 ns; 0.02, 0.21 mV | 150 ns; 0.01, 0.23 mV |
 | en stepped from 800 ps before to 300 ps after fire's edge, falling and rising: S pulses cut, S overlapping P or H (`en_latch`) | none | **11 and 6; 0.235 and 0 ns** | **17 and 13; 0.465 and 0 ns** | **16 and 12; 0.205 and 0 ns** | **8 and 3; 0.13 and 0.01 ns** |
 | Control logic: bench failures, unknown outputs after reset (Icarus) | none | 0 and 0 | | | |
 | Control logic flow on sky130hd: routing and antenna violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | none, 0 ns or more | 0, +0.893 ns, +0.146 ns | | | |
@@ -162,20 +162,22 @@ Four planted faults check the checks. Each is a patch that signoff applies to a 
 
 ## Run time
 
-CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 36 min 36 s and 223 CPU-minutes on 8 cores, with rc 0: pytest 122 passed, `signoff/caulkrail.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending` (1917 s for its rows, 167 s for its three planted faults, all caught), caulkrail_bias, caulkrail_delay and caulkrail_driver SIGNOFF PASS, caulkrail_detector SIGNOFF OPEN. Other simulations shared the machine for part of that run, so it is over the plan's 20 minutes and 6 minutes over the 30 minutes that CI is kept to; the model bench adds 35 CPU-minutes to the earlier runs' 126. The sign-off run of `signoff/caulkrail.toml` alone took 25 min 10 s and 167 CPU-minutes on the working tree before it (1303 s for its rows, 206 s for its three planted faults). The run times below are from that run, with eight simulations sharing the machine, so a run alone is faster; a run's time is the span of the files it wrote.
+CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 41 min 51 s on 8 cores, with rc 0: pytest 122 passed, `signoff/caulkrail.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending` (2248 s for its rows, 163 s for its three planted faults, all caught), caulkrail_bias (with its planted fault caught), caulkrail_delay and caulkrail_driver SIGNOFF PASS, caulkrail_detector SIGNOFF OPEN. One low-priority run of the model's studies shared one core for its first 40 minutes. The runs of the rows of `signoff/caulkrail.toml` add up to 262 CPU-minutes, of which `reconfig`, `en_latch` and the two step runs of the high band's code-0 row take about 86, so CI is now about 12 minutes over the 30 minutes that it is kept to; `en_latch` alone is two runs of about 18 minutes, which sets the tail. The times below are from that run, with eight simulations sharing the machine, so a run alone is faster; a run's time is the span of the files it wrote.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|
-| step | 12 | 93 to 291 s | 38.4 |
-| model | 4 | 475 to 601 s | 35.0 |
-| suppression | 9 | 138 to 247 s | 28.5 |
-| false_trigger | 8 | 132 to 173 s | 20.4 |
-| vsw | 20 | 33 to 40 s | 12.4 |
-| trough | 4 | 162 to 210 s | 12.3 |
-| en_write | 10 | 60 to 76 s | 11.2 |
-| flow | 1 | 101 s (2 cores) | 1.7 |
-| boost | 4 | 22 to 23 s | 1.5 |
-| startup | 4 | 4 to 5 s | 0.3 |
+| step | 14 | 105 to 348 s | 50.2 |
+| reconfig | 4 | 586 to 850 s | 44.6 |
+| en_latch | 2 | 1068 to 1078 s | 35.8 |
+| model | 4 | 453 to 589 s | 33.4 |
+| suppression | 9 | 139 to 290 s | 29.9 |
+| false_trigger | 8 | 155 to 213 s | 24.4 |
+| trough | 4 | 208 to 265 s | 16.0 |
+| vsw | 20 | 35 to 49 s | 14.2 |
+| en_write | 10 | 52 to 65 s | 9.8 |
+| flow | 1 | 103 s (2 cores) | 1.7 |
+| boost | 4 | 25 to 26 s | 1.7 |
+| startup | 4 | 5 to 6 s | 0.3 |
 | iq, stability, logic | 6 | 2 s or less | 0.1 |
 
 ## Documents

@@ -99,6 +99,8 @@ The damper must not deliver more charge per cycle than the load takes. With the 
 | High | 1 | 1.5 nH, 1.69 nF, 0.28 ohm | 100 MHz | 011 | 2 |
 | Low | 0 | 9 nH, 1.69 nF, 0.28 ohm | 41 MHz | 001 | 1 |
 
+Choose the band whose resonance is nearest the package's own. With the low band set on the high band's 1.5 nH network, the pairs fire about 3 ns after each trough and the rail rings 238 to 252 mV peak-to-peak against 179 to 199 mV with every pair held (`reconfig` with change 0 at tt, after en returns), so a band that does not match the package is worse than en = 000.
+
 Trim each part once at 27 C and 1.8 V. The trim procedures choose the codes for each process, and every whole-circuit bench uses the codes of its own process. `make trim-codes`, `make dtrim-codes` and `make rtrim-codes` choose them again and rewrite `benches/trim_code.inc`, `benches/dtrim_code.inc` and `benches/rtrim_code.inc`, from which this table is printed.
 
 | Process | Corner of the procedure | trim (V_SW) | dtrim (delay) | rtrim (restore) |
@@ -115,7 +117,7 @@ V_SW moves about 3.4 mV a code at tt (V_SW curve below). Change band or any code
 
 ## Results at every corner
 
-Every figure in this section comes from the sign-off run of `signoff/caulkrail.toml` whose report is dated 2026-12-22 06:54 UTC (signoff 1.6c), simulated in ngspice with caulkrail_bias, caulkrail_delay and caulkrail_driver extracted from their layouts and caulkrail_detector and caulkrail_switch on the schematic. Its verdict is OPEN, so every item that failed stands in signoff/pending. The margin is the distance inside the limit, negative where the figure misses. A row judged at one corner only gives no figure at the others.
+Every figure in this section comes from the sign-off run of `signoff/caulkrail.toml` whose report is dated 2026-12-22 22:51 UTC (signoff 1.6c), simulated in ngspice with caulkrail_bias, caulkrail_delay and caulkrail_driver extracted from their layouts and caulkrail_detector and caulkrail_switch on the schematic. Its verdict is OPEN, so every item that failed stands in signoff/pending. The margin is the distance inside the limit, negative where the figure misses. A row judged at one corner only gives no figure at the others.
 
 | Row | Description | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -148,7 +150,16 @@ Every figure in this section comes from the sign-off run of `signoff/caulkrail.t
 | `flow_hold_slack` | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.146 ns | tt | +0.146 ns | met |
 | `en_write_cut` | S pulses of pair 1 ended early when en goes from 011 to 001 at ten phases of the firing period, high band | at most 0 | 0 | tt phase=0 | +0 | met on the schematic |
 | `en_write_overlap` | Time S is on together with P or H in pairs 0 and 1, gates at half swing, across the same en write | at most 0 | 0 ns | tt phase=0 | +0 ns | met on the schematic |
+| `reconfig_drain` | First wait's 200 ns less the time from the last firing to every pair held in H and restored, en cleared as that firing begins | at least 10 | 127 ns | ss_hot change=1 | +117 ns | met on the schematic |
+| `reconfig_threshold` | Level path's threshold when en returns, referred to the rail at the new band centre, against the twin that held the new setting | at least -1.7, at most 1.7 | 0.0433 mV | ss_hot change=0 | +1.66 mV | met on the schematic |
+| `reconfig_vbn` | Delay line's footer bias vbn when en returns, against the twin | at least -5, at most 5 | 0.105 mV | ss_hot change=0 | +4.90 mV | met on the schematic |
+| `reconfig_vbp` | Delay line's header bias vbp when en returns, against the twin | at least -5, at most 5 | -0.634 mV | ss_hot change=0 | +4.37 mV | met on the schematic |
+| `reconfig_resume` | Firings in the ten periods after en returns on the ringing rail | at least 1 | 10 | ss_hot change=0 | +9 | met on the schematic |
+| `en_latch_cut` | S pulses more than 0.1 ns shorter than a full one when en falls or rises from 800 ps before to 300 ps after fire's rising edge (20 ps steps) or elsewhere in the 100 MHz period (1 ns steps) | at most 0 | 17 | ss_hot en_rise=0 | -17 | **unmet**, missed on the schematic, best 13 at ss_hot en_rise=1 |
+| `en_latch_runt` | S gate excursions past 10 % of the swing that never reach half swing, across the same en steps | at most 0 | 0 | ss_hot en_rise=0 | +0 | met on the schematic |
+| `en_latch_overlap` | Time S is on together with P or H, gates at half swing, summed over the same en steps | at most 0 | 0.465 ns | ss_hot en_rise=0 | -0.465 ns | **unmet**, missed on the schematic, best 0 ns at ss_hot en_rise=1 |
 | `loop_settling_low_code0` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, low band, trim code 0 (the lowest V_SW) | at most 0 | 0 | tt band=0 trim_fixed=0 | +0 | met on the schematic |
+| `loop_settling_high_code0` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, high band, trim code 0 (the lowest V_SW) | at most 0 | 16 | ff_cold band=1 trim_fixed=0 | -16 | **unmet**, missed on the schematic, best 15 at tt band=1 trim_fixed=0 |
 | `suppression_null` | Suppression deck with fire held low on both networks | at least -0.1, at most 0.1 | 0.000499 dB | tt band=1 fire_off=1 | +0.0995 dB | met on the schematic |
 
 The worst figure and its margin at each corner:
@@ -184,22 +195,31 @@ The worst figure and its margin at each corner:
 | `flow_hold_slack` | 0.146 ns (+0.146) | – | – | – |
 | `en_write_cut` | 0 (+0) | – | – | – |
 | `en_write_overlap` | 0 ns (+0) | – | – | – |
+| `reconfig_drain` | – | 127 ns (+117) | – | – |
+| `reconfig_threshold` | – | 0.0433 mV (+1.66) | – | – |
+| `reconfig_vbn` | – | 0.105 mV (+4.90) | – | – |
+| `reconfig_vbp` | – | -0.634 mV (+4.37) | – | – |
+| `reconfig_resume` | – | 10 (+9) | – | – |
+| `en_latch_cut` | – | 17 (-17) | – | – |
+| `en_latch_runt` | – | 0 (+0) | – | – |
+| `en_latch_overlap` | – | 0.465 ns (-0.465) | – | – |
 | `loop_settling_low_code0` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `loop_settling_high_code0` | 15 (-15) | – | – | 16 (-16) |
 | `suppression_null` | 0.000499 dB (+0.0995) | – | – | – |
 
 ## Curves
 
 ![V_SW against trim code](datasheet_vsw_codes.png)
 
-V_SW against the trim code (tt, high band, 27 C, 1.8 V, mismatch off). Run `build/curves/vsw_codes` of 2026-12-22 06:10 UTC, made by `signoff sim build/curves/curves.toml vsw_codes --corner tt --samples 0 -j 1 --out build/curves/vsw_codes`, on the transistors with caulkrail_bias extracted, caulkrail_detector schematic.
+V_SW against the trim code (tt, high band, 27 C, 1.8 V, mismatch off). Run `build/curves/vsw_codes` of 2026-12-22 22:58 UTC, made by `signoff sim build/curves/curves.toml vsw_codes --corner tt --samples 0 -j 1 --out build/curves/vsw_codes`, on the transistors with caulkrail_bias extracted, caulkrail_detector schematic.
 
 ![Charge against droop](datasheet_charge_droop.png)
 
-Charge delivered within 5 ns against the droop from full charge, and the boost ratio (tt, one pair restacked against the same pair held in H, dump window 5 ns). Run `build/curves/charge_droop` of 2026-12-22 06:13 UTC, made by `signoff sim signoff/caulkrail.toml boost --corner tt --at droop=0.01,0.02,0.03,0.04,0.05,0.06,0.07,0.08,0.09,0.1 -j 2 --out build/curves/charge_droop`, on the transistors with caulkrail_driver extracted, caulkrail_switch schematic.
+Charge delivered within 5 ns against the droop from full charge, and the boost ratio (tt, one pair restacked against the same pair held in H, dump window 5 ns). Run `build/curves/charge_droop` of 2026-12-22 23:00 UTC, made by `signoff sim signoff/caulkrail.toml boost --corner tt --at droop=0.01,0.02,0.03,0.04,0.05,0.06,0.07,0.08,0.09,0.1 -j 2 --out build/curves/charge_droop`, on the transistors with caulkrail_driver extracted, caulkrail_switch schematic.
 
 ![Suppression against load amplitude, model](datasheet_suppression_model.png)
 
-Suppression against the peak of a sine load at band centre, from the loop model and not from transistors: the amplitude sweep and the largest-load search of `make model`, read from `build/model/studies.csv` as written on 2026-12-22 06:17 UTC, for one, two and three pairs.
+Suppression against the peak of a sine load at band centre, from the loop model and not from transistors: the amplitude sweep and the largest-load search of `make model`, read from `build/model/studies.csv` as written on 2026-12-22 22:55 UTC, for one, two and three pairs.
 
 ![High band at tt](suppression_high_tt.png)
 
@@ -228,6 +248,4 @@ These items stand in `signoff/pending` beside the unmet rows above, and CI print
 | `caulkrail_detector:spec:level_delay` | the extracted detector takes 1.095 ns from the level crossing to det at ss_cold against 1.0 ns (0.69 ns at tt, 0.99 at ss_hot, 0.51 at ff_cold; signoff run of signoff/caulkrail_detector.toml, extracted); the drawn wiring on g, d1, d2 and y adds about 0.33 ns at ss_cold to the schematic's 0.77 ns; three attempts on a resized detector are recorded in doc/design_notes.rst (level buffer's second inverter twice as wide 1.092 ns, its first at 0.7 times 1.108 ns, the gain stage at 0.5 to 2 times on the schematic at most 0.07 ns earlier) |
 | `layout` | make layout: all four core blocks are drawn with gdstk and pass Magic and KLayout DRC, netgen LVS and C-only extraction in their own configurations (the detector's one row is listed above); every whole-circuit bench simulates the extracted bias, delay line and drivers, but not the detector. A resized detector was drawn, extracted and run through the whole sign-off (doc/design_notes.rst, Extracted detector in the whole-circuit benches): its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, the phase path's edges coupling into x, y and g, and with it the loop rang on its own after the load step (12 to 14 late firings at every corner), trough_timing read 0.93 ns at ss_hot and the high band 1.96 dB there; with the phase event brought back to the schematic's timing the loop still rang (14 late firings at tt), and it stopped ringing only when the 55 fF of drawn wiring on x, y, g, d1, d2 and det was taken out of the extraction, so the level path from the first stage to det (the detector's level_delay row above) must be made faster for its wiring first; until then the whole-circuit rows are judged on the committed detector's schematic; the core (bias, delay line, three drivers, detector at 183.9 x 191.3 um) comes to about 45,000 um2 against the plan's 200 x 200 um |
 | `layout_configurations` | signoff/caulkrail_bias.toml, caulkrail_driver.toml, caulkrail_delay.toml and caulkrail_detector.toml exist with one row each; the layout key of caulkrail_detector in signoff/caulkrail.toml waits for the level path's fix (see layout) |
-| `lowest_code_high` | the high band at trim code 0 after the 60 mA step (the lowest V_SW, about 13 mV at tt) is not a row yet: 15, 16 and 13 late firings at tt, ff_cold and ss_hot (step with trim_fixed=0, signoff sim, detector schematic); the loop model clears it only with a second pair that restacks above a fixed threshold of about 33 mV, which is not built |
-| `detuned_low_band` | make model's studies (loop model at tt, model/studies.py): with the load moved off the low band's resonance on the band's own network, the damper rings the rail harder than passive decap at 0.80, 0.85 and 1.20 f0 (-3.61, -1.95 and -1.97 dB; best elsewhere in the sweep 0.90 to 1.15 f0); it fires about once a load cycle on a ring of 53 to 70 mV there; no run of the transistors covers it yet |
-| `setting_change_runs` | runs that the control logic's review asks for and that are not built (doc/design_review.rst rows 37, 40 and 43): the first wait's margin at ss and in the low band, the driver's en latch swept against fire's edge at the corners, and a bench that drives the top cell through a band or trim change |
+| `detuned_load` | the damper rings the rail harder than passive decap with the load moved off the band's resonance on its own network: on transistors at tt -1.83 dB at 0.85 f0 and -1.78 dB at 1.20 f0 in the low band, and -2.34 dB at 1.20 f0 in the high band (signoff sim signoff/caulkrail.toml suppression --corner tt --at detune=D, detector and switch schematic, bias, delay line and drivers extracted; best elsewhere in the sweep 0.80 to 1.15 f0, 0.00 to 6.05 dB low and 0.18 to 6.85 dB high); the firings on a detuned ring restart the network's own ring and pump it (doc/design_notes.rst, Load off the resonance); the loop model agrees in the low band within 0.81 dB but reads the high band above passive everywhere; no fix has been tried |

@@ -40,7 +40,7 @@ tables: $(READY)
 bench:
 	@case " $(BANDS) " in *" $(BAND) "*) ;; *) echo "make bench: unknown BAND '$(BAND)'; valid bands: $(BANDS)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make bench: unknown CORNER '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2;; esac
-	@$(MAKE) -s --no-print-directory $(READY)
+	@$(MAKE) -s --no-print-directory $(READY) $(GDS)
 	$(PYTHON) benches/bench.py --band $(BAND) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 trim-codes: $(READY)

@@ -155,6 +155,90 @@ Where the committed detector's drawn wiring costs time
    the phase inverters, x and y apart, and a level path faster by about
    0.4 ns.
 
+XRfb beside the phase inverters, x and y apart (drawn; still not in the loop)
+   The layout now puts XRfb between the feedback resistors and the band, its
+   heads 4 um from the phase stacks, and XRf and XRt to its left. x runs in
+   met2 and y in met4 a micron higher over XRfb's heads, each up a lane of
+   its own beside the band; the band's channel keeps a track between x and
+   y; and node_a is the top plate of CHP and CHPB, so the met3 bottom
+   plate's parasitic to the quiet capacitor's straps under it loads filt and
+   hplow. Extracted (signoff/caulkrail_detector.toml, DRC and LVS clean),
+   s1 carries 8.5 fF against 11.8, x and y couple by 3.1 fF against 4.3,
+   node_a carries 96 fF against 118, and x and y each gain about 3 fF to
+   ground on their longer runs; the wiring comes to 1,737 fF against 1,723.
+   ``det_cmp`` at tt: the phase event leads the trough by -0.30 and 0.31 ns
+   on 20 and 100 mV rings (-0.50 and 0.07 before), det by 0.05 ns (-0.20
+   before; 1.34 on the schematic), the level crossing by 1.90 ns (1.90
+   before; 2.29 on the schematic), and level_delay is 0.70 ns (0.69). At
+   ss_cold det leads by -0.89 ns (-1.14) and level_delay is 1.098 ns
+   (1.095), so the detector's own row stays open. The phase path gained a
+   quarter of a nanosecond; the level path gained nothing, since what the
+   coupling gave back the longer runs took.
+
+   Where the rest goes, from the extraction before this change with single
+   parts taken out of the netlist (``det_cmp`` at tt, a study only): with
+   s1's wiring gone, removing s2's as well moves det 0.20 ns earlier, s3's
+   0.16, s4's 0.31 (11.9 fF, its run to the output NOR in the band's middle)
+   and z's 0.15; with all of the phase path's wiring gone the phase event
+   comes to 1.16 and 1.51 ns, the schematic's. On the level path, removing
+   x's wiring moves the crossing 0.09 ns earlier, y's 0.18, node_a's 0.11,
+   filt's 0.05 and cflow's 0.03; with all of those gone it comes to 2.24 ns
+   against 2.29. Each phase inverter drives about 120 kohm, so every femtofarad
+   of the phase path costs about 0.1 ns.
+
+   Phase path three times wider (a study, not taken): the three matched
+   inverters at three times their widths and the skewed stage at twice,
+   drawn and extracted, put the phase event at 0.64 and 1.10 ns and det at
+   0.92 ns ahead of the trough at tt, and det at 0.29 ns at ss_cold, but
+   took the phase path to 155 uA and the quiescent current to 314 uA at tt,
+   and the quiet supply's drop to 68 mV at ff_cold (``det_op`` and ``iq``,
+   schematic). With it the delay-trim procedure picks code 0 at tt, 0 at ss
+   (0.34 ns late) and 1 at ff, and ``trough`` at tt is met (0.19 to
+   0.22 ns), but after the load step (``step``, tt, high band, drawn
+   detector, bias, delay line and drivers extracted) the damper never stops:
+   14 late firings at delay code 0 and 13 at code 1. The waveform shows S
+   firing every cycle from the first droop on, the first droop not reduced,
+   and the ring growing over three cycles to a 74 mV peak-to-peak
+   oscillation at about 135 MHz that lasts to the end of the run while the
+   held twin settles in four cycles.
+
+   The committed sizing, drawn as above, in the whole circuit at tt (signoff
+   sim of ``suppression``, ``trough`` and ``step`` with the detector's
+   layout key, high band, selected codes): suppression 5.56 dB (6.85 on the
+   schematic), the first firing 1.08 ns late against the trough (settled
+   0.55 ns), and 13 late firings after the step. So the drawn detector's
+   level path, about 0.4 ns later to its crossing and 0.18 ns later from
+   there to det than the schematic's, is enough to turn the present loop's
+   response to a load step into a sustained oscillation, as the resized
+   detector's runs above showed. The cause is the loop's: S carries the
+   chain's delay and the restore starts near the crest and draws most of
+   its charge on the falling half, which makes the damper's fundamental
+   inductive and moves the loop's own resonance to 135 to 140 MHz, the
+   frequency seen here (Design review of the plan, Third review, after the
+   loop at every corner, rows 19 and 20; the loop change is still to be
+   built).
+
+   The restore trim is the one lever of the present loop that moved this
+   (``step``, high band, drawn detector, delay code 0 unless said). With
+   the committed sizing drawn: 0 late firings at tt with restore code 0
+   (132 ohm, a 7.0 ns time constant) against 13 or 14 at codes 1 to 3;
+   0 at ss_hot with code 1 (7.0 ns at the ss trim point, ``restore``)
+   against 12 with code 3, the selected one; 0 at ff_cold with code 0 and
+   delay code 1. The slower
+   restore leaves each pair part-full at the next dump, so each kick is
+   smaller and less of the restore's charge is drawn on the falling half.
+   It costs the suppression that the specification asks for: at tt with code 0 the
+   high band gives 4.65 dB and the low band 5.86 dB (committed sizing;
+   trough's first firing 0.82 ns late), and 5.21 and 5.73 dB with the
+   phase path three times wider (trough -0.05 to +0.09 ns), where code 1
+   gives 6.70 dB in the high band but rings after the step (14 late
+   firings). All three pairs (en = 111) with code 0 gave 4.15 dB and 15
+   late firings. No code of the present loop gives both 6 dB and a loop
+   that settles with the drawn detector, so the whole-circuit benches stay
+   on the detector's schematic until the loop change takes that delay, and
+   the wider phase path is not taken, since it buys no working loop for its
+   97 uA.
+
 Delay line
 ----------
 

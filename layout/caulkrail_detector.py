@@ -51,6 +51,9 @@ BAND_PORTS = ["band", "trim0", "trim1", "trim2", "det"]
 # nets that pick their verticals first, so their tracks stay short
 PRIORITY = ["g", "x", "y", "s1", "z", "s2", "node_a", "d1", "d2", "s3", "s4"]
 FAR_COLUMN = ["y"]
+# the first stage's input and output: a track between them, since their coupling adds to the
+# 4.5 fF of designed feedback
+APART = [("x", "y")]
 
 # offset current units: two rows of eight diffusions, each two L = 8 um fingers
 # around a shared vdd source. One row of all 27 units and its dummies would be
@@ -92,14 +95,16 @@ MIM_CLEARANCE = 1.6
 MIM_SPACE = 2.4
 MIM_START = 48.0
 
-# MIMs left to right under the corridor: name, side, top plate net, bottom plate net
+# MIMs left to right under the corridor: name, side, top plate net, bottom plate net. The
+# high-pass capacitors put node_a on the top plate, so the met3 bottom plate's parasitic to
+# the quiet capacitor's straps under it loads the stiff filt and hplow instead
 MIMS = [
     ("XCpb", 20, "p", "cplow"),
     ("XCc", 32, "p", "z"),
     ("XC1", 11.1, "filt", "vss"),
     ("XC1b", 13, "filt", "c1low"),
-    ("XChp", 15.8, "filt", "node_a"),
-    ("XChpb", 19, "hplow", "node_a"),
+    ("XChp", 15.8, "node_a", "filt"),
+    ("XChpb", 19, "node_a", "hplow"),
 ]
 
 # trunk order from the top of the corridor down, None for an empty track: the sensitive
@@ -226,17 +231,26 @@ def slide(low, high, prefer, taken):
 
 
 def assign_tracks(extents):
-    """Left-edge track assignment; extents maps each net to its x range on the track."""
+    """Left-edge track assignment; extents maps each net to its x range on the track.
+
+    A net of an APART pair never takes a track next to its partner's where their ranges
+    overlap, so at least one track lies between them.
+    """
     tracks = []
     assigned = {}
     for net in sorted(extents, key=lambda name: extents[name][0]):
         low, high = extents[net]
+        partners = [other for pair in APART if net in pair for other in pair if other != net and other in assigned]
+        near = {assigned[other] + step for other in partners for step in (-1, 0, 1)
+                if extents[other][0] - END < high + END and low - END < extents[other][1] + END}
         for index, right in enumerate(tracks):
-            if right + 0.14 <= low - END:
+            if right + 0.14 <= low - END and index not in near:
                 tracks[index] = high + END
                 assigned[net] = index
                 break
         else:
+            while len(tracks) in near:
+                tracks.append(-1e9)
             tracks.append(high + END)
             assigned[net] = len(tracks) - 1
     return assigned, len(tracks)
@@ -568,13 +582,23 @@ RT_LENGTH = 12.3
 RT_Y = 4.05
 FEEDBACK_HEIGHT = RT_Y + 1.0
 BAND_GAP = 4.5
+# heights of the x and y runs over XRfb's heads, above its top segment and under the offset
+# rows' lower rail, and their lanes up to the band: y at the offset rows' edge, x beside the
+# band, with XRfb's met4 risers for s1 and z between them
+X_RUN = 3.75
+Y_RUN = 4.95
+LANE_X = 3.0
+LANE_Y = 0.85
+LANE_WIDTH = 3.4
 
 
-def draw_feedback(cell, x_right, y_low, ends):
-    """XRf and XRt beside the band, x and y up in met3 to the ends of the band's tracks.
+def draw_feedback(cell, x_right, y_low, ends, lanes):
+    """XRf and XRt left of XRfb, x and y over to the lanes beside the band and up to its tracks.
 
-    ends maps x and y to the (x, y) where their band track stops at its left edge. Returns
-    the node_a head.
+    ends maps x and y to the (x, y) where their band track stops at its left edge, and lanes
+    maps them to the x of their met3 vertical between XRfb and the band. x runs in met2 and y
+    in met3, a micron apart in height over XRfb's heads, so the two nodes of the first stage's
+    feedback keep their coupling small. Returns the node_a head.
     """
     body_end = kit.snap(x_right - HEAD - 0.28)
     rf = [kit.res_high_po(cell, body_end - RF_LENGTH, kit.snap(y_low + 0.5 + index * RF_PITCH), RF_LENGTH, w=1)
@@ -587,14 +611,34 @@ def draw_feedback(cell, x_right, y_low, ends):
     a, b = rf[1][1], rt[1]
     kit.box(cell, "met1", max(a[0], b[0]), a[1], min(a[2], b[2]), b[3])
 
-    # x and y up to their tracks, which run left to meet them
-    for net, head, column in (("y", rf[0][1], body_end + 0.5), ("x", rf[1][1], body_end + 1.5)):
-        x_end, y_track = ends[net]
-        y = middle(head)[1]
-        stack_up(cell, column, y)
-        kit.box(cell, "met3", column - VERTICAL / 2, y, column + VERTICAL / 2, y_track)
-        via2(cell, column, y_track)
-        kit.box(cell, "met2", column - 0.185, y_track - TRACK / 2, x_end, y_track + TRACK / 2)
+    # x: up to met2 at its head, along its run, then up the lane in met3
+    x_end, x_track = ends["x"]
+    column = kit.snap(body_end + 1.5)
+    head_y = middle(rf[1][1])[1]
+    run_y = kit.snap(y_low + X_RUN)
+    via1(cell, column, head_y)
+    kit.box(cell, "met2", column - 0.185, head_y, column + 0.185, run_y + TRACK / 2)
+    kit.box(cell, "met2", column - 0.185, run_y - TRACK / 2, lanes["x"] + 0.185, run_y + TRACK / 2)
+    via2(cell, lanes["x"], run_y)
+    kit.box(cell, "met3", lanes["x"] - VERTICAL / 2, run_y, lanes["x"] + VERTICAL / 2, x_track)
+    via2(cell, lanes["x"], x_track)
+    kit.box(cell, "met2", lanes["x"] - 0.185, x_track - TRACK / 2, x_end, x_track + TRACK / 2)
+
+    # y: up to met3 at its head, along its run in met4 a micron over x's, down to met3 before
+    # XRfb's met4 risers, then up its own lane
+    y_end, y_track = ends["y"]
+    column = kit.snap(body_end + 0.5)
+    head_y = middle(rf[0][1])[1]
+    run_y = kit.snap(y_low + Y_RUN)
+    stack_up(cell, column, head_y)
+    kit.box(cell, "met3", column - VERTICAL / 2, head_y, column + VERTICAL / 2, run_y)
+    via3(cell, column, run_y)
+    kit.box(cell, "met4", column, run_y - TRUNK / 2, lanes["y_down"], run_y + TRUNK / 2)
+    via3(cell, lanes["y_down"], run_y)
+    kit.box(cell, "met3", lanes["y_down"] - 0.19, run_y - VERTICAL / 2, lanes["y"] + VERTICAL / 2, run_y + VERTICAL / 2)
+    kit.box(cell, "met3", lanes["y"] - VERTICAL / 2, run_y, lanes["y"] + VERTICAL / 2, y_track)
+    via2(cell, lanes["y"], y_track)
+    kit.box(cell, "met2", lanes["y"] - 0.185, y_track - TRACK / 2, y_end, y_track + TRACK / 2)
     return rt[0]
 
 
@@ -825,19 +869,28 @@ def draw():
         check(x is not None, f"no room for the {net} drop on its head")
         drops.append((net, x, middle(head)[1]))
 
-    # offset rows at the top left, band at the top right, the feedback resistors in the gap
-    # and XRfb beside them. The offset rows' width does not depend on their verticals.
-    band_x = kit.snap(offset_plan(left + 1.0, [])["right"] + BAND_GAP)
-    feedback_right = kit.snap(band_x - MARGIN - 1.0)
-    feedback_left = kit.snap(feedback_right - 2 * (HEAD + 0.28) - RF_LENGTH)
+    # offset rows at the top left, band at the top right, XRfb beside the band so that the
+    # weak phase inverter's output s1 reaches it in a few microns, and the feedback resistors
+    # left of XRfb. The offset rows' width does not depend on their verticals.
+    offset_right = offset_plan(left + 1.0, [])["right"]
+    band_x = kit.snap(offset_right + BAND_GAP)
     phase_length = PHASE_RESISTOR[2] + 2 * (HEAD + 0.28)
-    phase_x = kit.snap(feedback_left - RESISTOR_GAP - phase_length - RESISTOR_GAP)
-    check(resistor_right < phase_x, "the resistors reach XRfb")
+    phase_x = kit.snap(band_x - MARGIN - LANE_WIDTH - phase_length)
+    feedback_right = kit.snap(phase_x - RESISTOR_GAP)
+    feedback_left = kit.snap(feedback_right - 2 * (HEAD + 0.28) - RF_LENGTH)
+    lanes = {"x": kit.snap(offset_right + LANE_X), "y": kit.snap(offset_right + LANE_Y),
+             "y_down": kit.snap(phase_x + phase_length - HEAD - 1.2)}
+    check(resistor_right < feedback_left, "the resistors reach the feedback resistors")
     phase_heads, _ = draw_resistors(cell, phase_x, resistor_low, [PHASE_RESISTOR])
     phase_heads = dict(phase_heads)
     columns = {"s1": kit.snap(phase_heads["s1"][0] + 0.5), "z": kit.snap(phase_heads["z"][0] + 1.5)}
     drops.append(("z", columns["z"], middle(phase_heads["z"])[1]))
-    taken = [x for _, x, _ in drops] + quiet_x + [columns["s1"]]
+    # node_a drops from XRt's left head, which draw_feedback puts here; the offset rows and
+    # the band then keep their verticals clear of it
+    rt_head = kit.snap(feedback_right - HEAD - 0.28 - RT_LENGTH)
+    node_a_x = slide(rt_head - HEAD + 0.3, rt_head - 0.3, rt_head - HEAD / 2, quiet_x + [x for _, x, _ in drops])
+    check(node_a_x is not None, "no room for the node_a drop on its head")
+    taken = [x for _, x, _ in drops] + quiet_x + [columns["s1"], lanes["y_down"], node_a_x]
     offset = offset_plan(left + 1.0, taken)
     band = band_plan(band_x, taken)
     band_dy = kit.snap(quiet["tap_y"][-1] - band["lower_tap"])
@@ -862,10 +915,9 @@ def draw():
 
     # the feedback resistors meet x and y where their tracks leave the band
     ends = {net: (rect[0], y) for net, rect, y in drawn_band["edges"] if net in ("x", "y")}
-    node_a_head = draw_feedback(cell, feedback_right, resistor_low, ends)
-    taken = quiet_x + [x for _, x, _ in drops]
-    x = slide(node_a_head[0] + 0.3, node_a_head[2] - 0.3, middle(node_a_head)[0], taken)
-    check(x is not None, "no room for the node_a drop on its head")
+    node_a_head = draw_feedback(cell, feedback_right, resistor_low, ends, lanes)
+    check(node_a_head[0] < node_a_x < node_a_head[2], "the node_a drop misses XRt's head")
+    x = node_a_x
     drops.append(("node_a", x, middle(node_a_head)[1]))
 
     # s1 and z from over the band in met4 to XRfb's heads

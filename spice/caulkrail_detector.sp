@@ -30,9 +30,10 @@ XMc1 c1low bandb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 
 * high-pass at f0, CHP against the whole input resistance (R1, RT and the
 * first stage's own input, about 3.2 k). The low band adds CHPB through a
-* pfet on the filt side, where its gate has the whole supply
-XChp filt node_a sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XChpb hplow node_a sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* pfet on the filt side, where its gate has the whole supply. node_a is the
+* top plate of both: the bottom plate's parasitic then loads the stiff side
+XChp node_a filt sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XChpb node_a hplow sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XMhp hplow band filt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * offset current, trimmed in 0.625 uA units (4 units at code 0, 8 at code 4)

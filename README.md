@@ -62,9 +62,9 @@ The four core blocks are drawn with gdstk by one script each in `layout/`, and e
 | caulkrail_bias | 47.8 x 29.9 um | 115 fF | offset current into the detector, 9.4 to 10.6 uA | 10.30 to 10.45 uA |
 | caulkrail_delay | 55.6 x 57.6 um | 365 fF | det to fire at delay code 0, high band, 0.6 ns or less | 0.36 to 0.57 ns |
 | caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
-| caulkrail_detector | 183.9 x 191.3 um | 1,723 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.10 ns** |
+| caulkrail_detector | 183.9 x 191.7 um | 1,737 fF | level crossing to det, high band, 1.0 ns or less | **0.50 to 1.10 ns** |
 
-The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which runs about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y, so the next layout places that resistor beside the phase inverters and keeps x and y apart. Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
+The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which ran about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y. The layout now places that resistor beside the phase inverters, keeps x and y a track apart and puts node_a on the high-pass capacitors' top plates: the phase path came a quarter of a nanosecond earlier (det 0.05 ns ahead of the trough at tt against -0.20 ns, and 1.34 ns on the schematic), the level path did not move. Run in the whole circuit at tt with its layout key (signoff sim, high band), this drawn detector gives 5.56 dB, a first firing 1.08 ns late and, after the load step, a 135 MHz oscillation that never stops; with its phase path three times wider the step still rings. The loop's restore on the ring's falling half is what turns that delay into an oscillation, so the detector's extraction waits for the loop change (`doc/design_notes.rst`, XRfb beside the phase inverters). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 
 ![Bias layout](doc/layout_caulkrail_bias.png)
 
@@ -85,7 +85,7 @@ make bench BAND=high CORNER=tt     # whole circuit on the rail network, prints t
 make test                          # draws the layout, runs the tests, then signoff run on each configuration
 ```
 
-`make bench` takes `BAND=high|low`, `CORNER=tt|ss_hot|ss_cold|ff_cold` and optionally `TEMP=` in degrees C. It runs the suppression deck through `signoff sim`, which leaves the deck, log and waveforms in `build/signoff/caulkrail.sim.suppression/spec/suppression/CORNER_band_B/`, and writes a plot of the switched and held-passive rails to `build/bench/suppression_BAND_CORNER.png`. Every target first installs the Python packages of `requirements.txt` into `build/venv`.
+`make bench` takes `BAND=high|low`, `CORNER=tt|ss_hot|ss_cold|ff_cold` and optionally `TEMP=` in degrees C. It runs the suppression deck through `signoff sim`, which leaves the deck, log and waveforms in `build/signoff/caulkrail.sim.suppression/spec/suppression/CORNER_band_B/`, and writes a plot of the switched and held-passive rails to `build/bench/suppression_BAND_CORNER.png`. It draws the blocks that have a layout first, since the sign-off configuration simulates their extraction. Every target first installs the Python packages of `requirements.txt` into `build/venv`.
 
 | Target | What it does |
 |---|---|

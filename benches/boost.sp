@@ -24,7 +24,7 @@ Rens ensrc ens 1k
 Rend 0 enr 1k
 
 * restacked pair
-Xds vdds 0 fire ens sns sps pns pps hns hps caulkrail_driver
+Xds vdds 0 fire ens 0 sns sps pns pps hns hps caulkrail_driver
 Xss vdds 0 as bs sns sps pns pps hns hps 0 0 caulkrail_switch
 XC1s vdds as sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2s bs 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
@@ -32,7 +32,7 @@ XC2s bs 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cpas as 0 1p
 
 * held-passive reference pair, en = 0
-Xdr vddr 0 fire enr snr spr pnr ppr hnr hpr caulkrail_driver
+Xdr vddr 0 fire enr 0 snr spr pnr ppr hnr hpr caulkrail_driver
 Xsr vddr 0 ar br snr spr pnr ppr hnr hpr 0 0 caulkrail_switch
 XC1r vddr ar sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2r br 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
@@ -40,7 +40,7 @@ XC2r br 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cpar ar 0 1p
 
 * third driver on fire, as in the top level
-Xdx vddr 0 fire enr snx spx pnx ppx hnx hpx caulkrail_driver
+Xdx vddr 0 fire enr 0 snx spx pnx ppx hnx hpx caulkrail_driver
 
 .save fire sns sps as bs i(Vms) i(Vmr) v(rails)
 .tran 5p 50n

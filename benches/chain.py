@@ -64,17 +64,17 @@ Ven enin 0 {{vdd}}
 Ren enin en 1k
 Rend 0 enoff 1k
 
-Xdet rail 0 band trim0 trim1 trim2 ioff det caulkrail_detector
+Xdet rail 0 band trim0 trim1 trim2 ioff det ph caulkrail_detector
 Xdelay rail 0 band dtrim0 dtrim1 dtrim2 vbp vbn det fire caulkrail_delay
 
 * one pair restacks; the other two drivers load fire as in the top level
-Xdrv rail 0 fire en sn sp pn pp hn hp caulkrail_driver
+Xdrv rail 0 fire en ph sn sp pn pp hn hp caulkrail_driver
 Xsw rail 0 a b sn sp pn pp hn hp 0 0 caulkrail_switch
 XC1 rail a sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 b 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cwa a 0 1p
-Xdrv1 rail 0 fire enoff sn1 sp1 pn1 pp1 hn1 hp1 caulkrail_driver
-Xdrv2 rail 0 fire enoff sn2 sp2 pn2 pp2 hn2 hp2 caulkrail_driver
+Xdrv1 rail 0 fire enoff ph sn1 sp1 pn1 pp1 hn1 hp1 caulkrail_driver
+Xdrv2 rail 0 fire enoff ph sn2 sp2 pn2 pp2 hn2 hp2 caulkrail_driver
 
 .control
 save v(sn) v(sp) v(fire) v(det)

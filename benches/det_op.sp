@@ -31,7 +31,7 @@ Rt2 t2in trim2 1k
 
 * sense the detector's own rail current
 Vsense rail railx 0
-Xdet railx 0 band trim0 trim1 trim2 ioff det caulkrail_detector
+Xdet railx 0 band trim0 trim1 trim2 ioff det ph caulkrail_detector
 * delay-line input estimate
 Cload det 0 15f
 

@@ -40,137 +40,137 @@ Cpa a 0 1p
 .ends
 
 * fine steps around fire's rising edge
-Xd00 vdd 0 fire00 en00 sn00 sp00 pn00 pp00 hn00 hp00 caulkrail_driver
+Xd00 vdd 0 fire00 en00 0 sn00 sp00 pn00 pp00 hn00 hp00 caulkrail_driver
 Xp00 vdd fire00 en00 sn00 sp00 pn00 pp00 hn00 hp00 en_point offset=-800p
-Xd01 vdd 0 fire01 en01 sn01 sp01 pn01 pp01 hn01 hp01 caulkrail_driver
+Xd01 vdd 0 fire01 en01 0 sn01 sp01 pn01 pp01 hn01 hp01 caulkrail_driver
 Xp01 vdd fire01 en01 sn01 sp01 pn01 pp01 hn01 hp01 en_point offset=-780p
-Xd02 vdd 0 fire02 en02 sn02 sp02 pn02 pp02 hn02 hp02 caulkrail_driver
+Xd02 vdd 0 fire02 en02 0 sn02 sp02 pn02 pp02 hn02 hp02 caulkrail_driver
 Xp02 vdd fire02 en02 sn02 sp02 pn02 pp02 hn02 hp02 en_point offset=-760p
-Xd03 vdd 0 fire03 en03 sn03 sp03 pn03 pp03 hn03 hp03 caulkrail_driver
+Xd03 vdd 0 fire03 en03 0 sn03 sp03 pn03 pp03 hn03 hp03 caulkrail_driver
 Xp03 vdd fire03 en03 sn03 sp03 pn03 pp03 hn03 hp03 en_point offset=-740p
-Xd04 vdd 0 fire04 en04 sn04 sp04 pn04 pp04 hn04 hp04 caulkrail_driver
+Xd04 vdd 0 fire04 en04 0 sn04 sp04 pn04 pp04 hn04 hp04 caulkrail_driver
 Xp04 vdd fire04 en04 sn04 sp04 pn04 pp04 hn04 hp04 en_point offset=-720p
-Xd05 vdd 0 fire05 en05 sn05 sp05 pn05 pp05 hn05 hp05 caulkrail_driver
+Xd05 vdd 0 fire05 en05 0 sn05 sp05 pn05 pp05 hn05 hp05 caulkrail_driver
 Xp05 vdd fire05 en05 sn05 sp05 pn05 pp05 hn05 hp05 en_point offset=-700p
-Xd06 vdd 0 fire06 en06 sn06 sp06 pn06 pp06 hn06 hp06 caulkrail_driver
+Xd06 vdd 0 fire06 en06 0 sn06 sp06 pn06 pp06 hn06 hp06 caulkrail_driver
 Xp06 vdd fire06 en06 sn06 sp06 pn06 pp06 hn06 hp06 en_point offset=-680p
-Xd07 vdd 0 fire07 en07 sn07 sp07 pn07 pp07 hn07 hp07 caulkrail_driver
+Xd07 vdd 0 fire07 en07 0 sn07 sp07 pn07 pp07 hn07 hp07 caulkrail_driver
 Xp07 vdd fire07 en07 sn07 sp07 pn07 pp07 hn07 hp07 en_point offset=-660p
-Xd08 vdd 0 fire08 en08 sn08 sp08 pn08 pp08 hn08 hp08 caulkrail_driver
+Xd08 vdd 0 fire08 en08 0 sn08 sp08 pn08 pp08 hn08 hp08 caulkrail_driver
 Xp08 vdd fire08 en08 sn08 sp08 pn08 pp08 hn08 hp08 en_point offset=-640p
-Xd09 vdd 0 fire09 en09 sn09 sp09 pn09 pp09 hn09 hp09 caulkrail_driver
+Xd09 vdd 0 fire09 en09 0 sn09 sp09 pn09 pp09 hn09 hp09 caulkrail_driver
 Xp09 vdd fire09 en09 sn09 sp09 pn09 pp09 hn09 hp09 en_point offset=-620p
-Xd10 vdd 0 fire10 en10 sn10 sp10 pn10 pp10 hn10 hp10 caulkrail_driver
+Xd10 vdd 0 fire10 en10 0 sn10 sp10 pn10 pp10 hn10 hp10 caulkrail_driver
 Xp10 vdd fire10 en10 sn10 sp10 pn10 pp10 hn10 hp10 en_point offset=-600p
-Xd11 vdd 0 fire11 en11 sn11 sp11 pn11 pp11 hn11 hp11 caulkrail_driver
+Xd11 vdd 0 fire11 en11 0 sn11 sp11 pn11 pp11 hn11 hp11 caulkrail_driver
 Xp11 vdd fire11 en11 sn11 sp11 pn11 pp11 hn11 hp11 en_point offset=-580p
-Xd12 vdd 0 fire12 en12 sn12 sp12 pn12 pp12 hn12 hp12 caulkrail_driver
+Xd12 vdd 0 fire12 en12 0 sn12 sp12 pn12 pp12 hn12 hp12 caulkrail_driver
 Xp12 vdd fire12 en12 sn12 sp12 pn12 pp12 hn12 hp12 en_point offset=-560p
-Xd13 vdd 0 fire13 en13 sn13 sp13 pn13 pp13 hn13 hp13 caulkrail_driver
+Xd13 vdd 0 fire13 en13 0 sn13 sp13 pn13 pp13 hn13 hp13 caulkrail_driver
 Xp13 vdd fire13 en13 sn13 sp13 pn13 pp13 hn13 hp13 en_point offset=-540p
-Xd14 vdd 0 fire14 en14 sn14 sp14 pn14 pp14 hn14 hp14 caulkrail_driver
+Xd14 vdd 0 fire14 en14 0 sn14 sp14 pn14 pp14 hn14 hp14 caulkrail_driver
 Xp14 vdd fire14 en14 sn14 sp14 pn14 pp14 hn14 hp14 en_point offset=-520p
-Xd15 vdd 0 fire15 en15 sn15 sp15 pn15 pp15 hn15 hp15 caulkrail_driver
+Xd15 vdd 0 fire15 en15 0 sn15 sp15 pn15 pp15 hn15 hp15 caulkrail_driver
 Xp15 vdd fire15 en15 sn15 sp15 pn15 pp15 hn15 hp15 en_point offset=-500p
-Xd16 vdd 0 fire16 en16 sn16 sp16 pn16 pp16 hn16 hp16 caulkrail_driver
+Xd16 vdd 0 fire16 en16 0 sn16 sp16 pn16 pp16 hn16 hp16 caulkrail_driver
 Xp16 vdd fire16 en16 sn16 sp16 pn16 pp16 hn16 hp16 en_point offset=-480p
-Xd17 vdd 0 fire17 en17 sn17 sp17 pn17 pp17 hn17 hp17 caulkrail_driver
+Xd17 vdd 0 fire17 en17 0 sn17 sp17 pn17 pp17 hn17 hp17 caulkrail_driver
 Xp17 vdd fire17 en17 sn17 sp17 pn17 pp17 hn17 hp17 en_point offset=-460p
-Xd18 vdd 0 fire18 en18 sn18 sp18 pn18 pp18 hn18 hp18 caulkrail_driver
+Xd18 vdd 0 fire18 en18 0 sn18 sp18 pn18 pp18 hn18 hp18 caulkrail_driver
 Xp18 vdd fire18 en18 sn18 sp18 pn18 pp18 hn18 hp18 en_point offset=-440p
-Xd19 vdd 0 fire19 en19 sn19 sp19 pn19 pp19 hn19 hp19 caulkrail_driver
+Xd19 vdd 0 fire19 en19 0 sn19 sp19 pn19 pp19 hn19 hp19 caulkrail_driver
 Xp19 vdd fire19 en19 sn19 sp19 pn19 pp19 hn19 hp19 en_point offset=-420p
-Xd20 vdd 0 fire20 en20 sn20 sp20 pn20 pp20 hn20 hp20 caulkrail_driver
+Xd20 vdd 0 fire20 en20 0 sn20 sp20 pn20 pp20 hn20 hp20 caulkrail_driver
 Xp20 vdd fire20 en20 sn20 sp20 pn20 pp20 hn20 hp20 en_point offset=-400p
-Xd21 vdd 0 fire21 en21 sn21 sp21 pn21 pp21 hn21 hp21 caulkrail_driver
+Xd21 vdd 0 fire21 en21 0 sn21 sp21 pn21 pp21 hn21 hp21 caulkrail_driver
 Xp21 vdd fire21 en21 sn21 sp21 pn21 pp21 hn21 hp21 en_point offset=-380p
-Xd22 vdd 0 fire22 en22 sn22 sp22 pn22 pp22 hn22 hp22 caulkrail_driver
+Xd22 vdd 0 fire22 en22 0 sn22 sp22 pn22 pp22 hn22 hp22 caulkrail_driver
 Xp22 vdd fire22 en22 sn22 sp22 pn22 pp22 hn22 hp22 en_point offset=-360p
-Xd23 vdd 0 fire23 en23 sn23 sp23 pn23 pp23 hn23 hp23 caulkrail_driver
+Xd23 vdd 0 fire23 en23 0 sn23 sp23 pn23 pp23 hn23 hp23 caulkrail_driver
 Xp23 vdd fire23 en23 sn23 sp23 pn23 pp23 hn23 hp23 en_point offset=-340p
-Xd24 vdd 0 fire24 en24 sn24 sp24 pn24 pp24 hn24 hp24 caulkrail_driver
+Xd24 vdd 0 fire24 en24 0 sn24 sp24 pn24 pp24 hn24 hp24 caulkrail_driver
 Xp24 vdd fire24 en24 sn24 sp24 pn24 pp24 hn24 hp24 en_point offset=-320p
-Xd25 vdd 0 fire25 en25 sn25 sp25 pn25 pp25 hn25 hp25 caulkrail_driver
+Xd25 vdd 0 fire25 en25 0 sn25 sp25 pn25 pp25 hn25 hp25 caulkrail_driver
 Xp25 vdd fire25 en25 sn25 sp25 pn25 pp25 hn25 hp25 en_point offset=-300p
-Xd26 vdd 0 fire26 en26 sn26 sp26 pn26 pp26 hn26 hp26 caulkrail_driver
+Xd26 vdd 0 fire26 en26 0 sn26 sp26 pn26 pp26 hn26 hp26 caulkrail_driver
 Xp26 vdd fire26 en26 sn26 sp26 pn26 pp26 hn26 hp26 en_point offset=-280p
-Xd27 vdd 0 fire27 en27 sn27 sp27 pn27 pp27 hn27 hp27 caulkrail_driver
+Xd27 vdd 0 fire27 en27 0 sn27 sp27 pn27 pp27 hn27 hp27 caulkrail_driver
 Xp27 vdd fire27 en27 sn27 sp27 pn27 pp27 hn27 hp27 en_point offset=-260p
-Xd28 vdd 0 fire28 en28 sn28 sp28 pn28 pp28 hn28 hp28 caulkrail_driver
+Xd28 vdd 0 fire28 en28 0 sn28 sp28 pn28 pp28 hn28 hp28 caulkrail_driver
 Xp28 vdd fire28 en28 sn28 sp28 pn28 pp28 hn28 hp28 en_point offset=-240p
-Xd29 vdd 0 fire29 en29 sn29 sp29 pn29 pp29 hn29 hp29 caulkrail_driver
+Xd29 vdd 0 fire29 en29 0 sn29 sp29 pn29 pp29 hn29 hp29 caulkrail_driver
 Xp29 vdd fire29 en29 sn29 sp29 pn29 pp29 hn29 hp29 en_point offset=-220p
-Xd30 vdd 0 fire30 en30 sn30 sp30 pn30 pp30 hn30 hp30 caulkrail_driver
+Xd30 vdd 0 fire30 en30 0 sn30 sp30 pn30 pp30 hn30 hp30 caulkrail_driver
 Xp30 vdd fire30 en30 sn30 sp30 pn30 pp30 hn30 hp30 en_point offset=-200p
-Xd31 vdd 0 fire31 en31 sn31 sp31 pn31 pp31 hn31 hp31 caulkrail_driver
+Xd31 vdd 0 fire31 en31 0 sn31 sp31 pn31 pp31 hn31 hp31 caulkrail_driver
 Xp31 vdd fire31 en31 sn31 sp31 pn31 pp31 hn31 hp31 en_point offset=-180p
-Xd32 vdd 0 fire32 en32 sn32 sp32 pn32 pp32 hn32 hp32 caulkrail_driver
+Xd32 vdd 0 fire32 en32 0 sn32 sp32 pn32 pp32 hn32 hp32 caulkrail_driver
 Xp32 vdd fire32 en32 sn32 sp32 pn32 pp32 hn32 hp32 en_point offset=-160p
-Xd33 vdd 0 fire33 en33 sn33 sp33 pn33 pp33 hn33 hp33 caulkrail_driver
+Xd33 vdd 0 fire33 en33 0 sn33 sp33 pn33 pp33 hn33 hp33 caulkrail_driver
 Xp33 vdd fire33 en33 sn33 sp33 pn33 pp33 hn33 hp33 en_point offset=-140p
-Xd34 vdd 0 fire34 en34 sn34 sp34 pn34 pp34 hn34 hp34 caulkrail_driver
+Xd34 vdd 0 fire34 en34 0 sn34 sp34 pn34 pp34 hn34 hp34 caulkrail_driver
 Xp34 vdd fire34 en34 sn34 sp34 pn34 pp34 hn34 hp34 en_point offset=-120p
-Xd35 vdd 0 fire35 en35 sn35 sp35 pn35 pp35 hn35 hp35 caulkrail_driver
+Xd35 vdd 0 fire35 en35 0 sn35 sp35 pn35 pp35 hn35 hp35 caulkrail_driver
 Xp35 vdd fire35 en35 sn35 sp35 pn35 pp35 hn35 hp35 en_point offset=-100p
-Xd36 vdd 0 fire36 en36 sn36 sp36 pn36 pp36 hn36 hp36 caulkrail_driver
+Xd36 vdd 0 fire36 en36 0 sn36 sp36 pn36 pp36 hn36 hp36 caulkrail_driver
 Xp36 vdd fire36 en36 sn36 sp36 pn36 pp36 hn36 hp36 en_point offset=-80p
-Xd37 vdd 0 fire37 en37 sn37 sp37 pn37 pp37 hn37 hp37 caulkrail_driver
+Xd37 vdd 0 fire37 en37 0 sn37 sp37 pn37 pp37 hn37 hp37 caulkrail_driver
 Xp37 vdd fire37 en37 sn37 sp37 pn37 pp37 hn37 hp37 en_point offset=-60p
-Xd38 vdd 0 fire38 en38 sn38 sp38 pn38 pp38 hn38 hp38 caulkrail_driver
+Xd38 vdd 0 fire38 en38 0 sn38 sp38 pn38 pp38 hn38 hp38 caulkrail_driver
 Xp38 vdd fire38 en38 sn38 sp38 pn38 pp38 hn38 hp38 en_point offset=-40p
-Xd39 vdd 0 fire39 en39 sn39 sp39 pn39 pp39 hn39 hp39 caulkrail_driver
+Xd39 vdd 0 fire39 en39 0 sn39 sp39 pn39 pp39 hn39 hp39 caulkrail_driver
 Xp39 vdd fire39 en39 sn39 sp39 pn39 pp39 hn39 hp39 en_point offset=-20p
-Xd40 vdd 0 fire40 en40 sn40 sp40 pn40 pp40 hn40 hp40 caulkrail_driver
+Xd40 vdd 0 fire40 en40 0 sn40 sp40 pn40 pp40 hn40 hp40 caulkrail_driver
 Xp40 vdd fire40 en40 sn40 sp40 pn40 pp40 hn40 hp40 en_point offset=0
-Xd41 vdd 0 fire41 en41 sn41 sp41 pn41 pp41 hn41 hp41 caulkrail_driver
+Xd41 vdd 0 fire41 en41 0 sn41 sp41 pn41 pp41 hn41 hp41 caulkrail_driver
 Xp41 vdd fire41 en41 sn41 sp41 pn41 pp41 hn41 hp41 en_point offset=20p
-Xd42 vdd 0 fire42 en42 sn42 sp42 pn42 pp42 hn42 hp42 caulkrail_driver
+Xd42 vdd 0 fire42 en42 0 sn42 sp42 pn42 pp42 hn42 hp42 caulkrail_driver
 Xp42 vdd fire42 en42 sn42 sp42 pn42 pp42 hn42 hp42 en_point offset=40p
-Xd43 vdd 0 fire43 en43 sn43 sp43 pn43 pp43 hn43 hp43 caulkrail_driver
+Xd43 vdd 0 fire43 en43 0 sn43 sp43 pn43 pp43 hn43 hp43 caulkrail_driver
 Xp43 vdd fire43 en43 sn43 sp43 pn43 pp43 hn43 hp43 en_point offset=60p
-Xd44 vdd 0 fire44 en44 sn44 sp44 pn44 pp44 hn44 hp44 caulkrail_driver
+Xd44 vdd 0 fire44 en44 0 sn44 sp44 pn44 pp44 hn44 hp44 caulkrail_driver
 Xp44 vdd fire44 en44 sn44 sp44 pn44 pp44 hn44 hp44 en_point offset=80p
-Xd45 vdd 0 fire45 en45 sn45 sp45 pn45 pp45 hn45 hp45 caulkrail_driver
+Xd45 vdd 0 fire45 en45 0 sn45 sp45 pn45 pp45 hn45 hp45 caulkrail_driver
 Xp45 vdd fire45 en45 sn45 sp45 pn45 pp45 hn45 hp45 en_point offset=100p
-Xd46 vdd 0 fire46 en46 sn46 sp46 pn46 pp46 hn46 hp46 caulkrail_driver
+Xd46 vdd 0 fire46 en46 0 sn46 sp46 pn46 pp46 hn46 hp46 caulkrail_driver
 Xp46 vdd fire46 en46 sn46 sp46 pn46 pp46 hn46 hp46 en_point offset=120p
-Xd47 vdd 0 fire47 en47 sn47 sp47 pn47 pp47 hn47 hp47 caulkrail_driver
+Xd47 vdd 0 fire47 en47 0 sn47 sp47 pn47 pp47 hn47 hp47 caulkrail_driver
 Xp47 vdd fire47 en47 sn47 sp47 pn47 pp47 hn47 hp47 en_point offset=140p
-Xd48 vdd 0 fire48 en48 sn48 sp48 pn48 pp48 hn48 hp48 caulkrail_driver
+Xd48 vdd 0 fire48 en48 0 sn48 sp48 pn48 pp48 hn48 hp48 caulkrail_driver
 Xp48 vdd fire48 en48 sn48 sp48 pn48 pp48 hn48 hp48 en_point offset=160p
-Xd49 vdd 0 fire49 en49 sn49 sp49 pn49 pp49 hn49 hp49 caulkrail_driver
+Xd49 vdd 0 fire49 en49 0 sn49 sp49 pn49 pp49 hn49 hp49 caulkrail_driver
 Xp49 vdd fire49 en49 sn49 sp49 pn49 pp49 hn49 hp49 en_point offset=180p
-Xd50 vdd 0 fire50 en50 sn50 sp50 pn50 pp50 hn50 hp50 caulkrail_driver
+Xd50 vdd 0 fire50 en50 0 sn50 sp50 pn50 pp50 hn50 hp50 caulkrail_driver
 Xp50 vdd fire50 en50 sn50 sp50 pn50 pp50 hn50 hp50 en_point offset=200p
-Xd51 vdd 0 fire51 en51 sn51 sp51 pn51 pp51 hn51 hp51 caulkrail_driver
+Xd51 vdd 0 fire51 en51 0 sn51 sp51 pn51 pp51 hn51 hp51 caulkrail_driver
 Xp51 vdd fire51 en51 sn51 sp51 pn51 pp51 hn51 hp51 en_point offset=220p
-Xd52 vdd 0 fire52 en52 sn52 sp52 pn52 pp52 hn52 hp52 caulkrail_driver
+Xd52 vdd 0 fire52 en52 0 sn52 sp52 pn52 pp52 hn52 hp52 caulkrail_driver
 Xp52 vdd fire52 en52 sn52 sp52 pn52 pp52 hn52 hp52 en_point offset=240p
-Xd53 vdd 0 fire53 en53 sn53 sp53 pn53 pp53 hn53 hp53 caulkrail_driver
+Xd53 vdd 0 fire53 en53 0 sn53 sp53 pn53 pp53 hn53 hp53 caulkrail_driver
 Xp53 vdd fire53 en53 sn53 sp53 pn53 pp53 hn53 hp53 en_point offset=260p
-Xd54 vdd 0 fire54 en54 sn54 sp54 pn54 pp54 hn54 hp54 caulkrail_driver
+Xd54 vdd 0 fire54 en54 0 sn54 sp54 pn54 pp54 hn54 hp54 caulkrail_driver
 Xp54 vdd fire54 en54 sn54 sp54 pn54 pp54 hn54 hp54 en_point offset=280p
-Xd55 vdd 0 fire55 en55 sn55 sp55 pn55 pp55 hn55 hp55 caulkrail_driver
+Xd55 vdd 0 fire55 en55 0 sn55 sp55 pn55 pp55 hn55 hp55 caulkrail_driver
 Xp55 vdd fire55 en55 sn55 sp55 pn55 pp55 hn55 hp55 en_point offset=300p
 
 * coarse steps over the rest of the period
-Xd56 vdd 0 fire56 en56 sn56 sp56 pn56 pp56 hn56 hp56 caulkrail_driver
+Xd56 vdd 0 fire56 en56 0 sn56 sp56 pn56 pp56 hn56 hp56 caulkrail_driver
 Xp56 vdd fire56 en56 sn56 sp56 pn56 pp56 hn56 hp56 en_point offset=-5n
-Xd57 vdd 0 fire57 en57 sn57 sp57 pn57 pp57 hn57 hp57 caulkrail_driver
+Xd57 vdd 0 fire57 en57 0 sn57 sp57 pn57 pp57 hn57 hp57 caulkrail_driver
 Xp57 vdd fire57 en57 sn57 sp57 pn57 pp57 hn57 hp57 en_point offset=-4n
-Xd58 vdd 0 fire58 en58 sn58 sp58 pn58 pp58 hn58 hp58 caulkrail_driver
+Xd58 vdd 0 fire58 en58 0 sn58 sp58 pn58 pp58 hn58 hp58 caulkrail_driver
 Xp58 vdd fire58 en58 sn58 sp58 pn58 pp58 hn58 hp58 en_point offset=-3n
-Xd59 vdd 0 fire59 en59 sn59 sp59 pn59 pp59 hn59 hp59 caulkrail_driver
+Xd59 vdd 0 fire59 en59 0 sn59 sp59 pn59 pp59 hn59 hp59 caulkrail_driver
 Xp59 vdd fire59 en59 sn59 sp59 pn59 pp59 hn59 hp59 en_point offset=-2n
-Xd60 vdd 0 fire60 en60 sn60 sp60 pn60 pp60 hn60 hp60 caulkrail_driver
+Xd60 vdd 0 fire60 en60 0 sn60 sp60 pn60 pp60 hn60 hp60 caulkrail_driver
 Xp60 vdd fire60 en60 sn60 sp60 pn60 pp60 hn60 hp60 en_point offset=-1n
-Xd61 vdd 0 fire61 en61 sn61 sp61 pn61 pp61 hn61 hp61 caulkrail_driver
+Xd61 vdd 0 fire61 en61 0 sn61 sp61 pn61 pp61 hn61 hp61 caulkrail_driver
 Xp61 vdd fire61 en61 sn61 sp61 pn61 pp61 hn61 hp61 en_point offset=1n
-Xd62 vdd 0 fire62 en62 sn62 sp62 pn62 pp62 hn62 hp62 caulkrail_driver
+Xd62 vdd 0 fire62 en62 0 sn62 sp62 pn62 pp62 hn62 hp62 caulkrail_driver
 Xp62 vdd fire62 en62 sn62 sp62 pn62 pp62 hn62 hp62 en_point offset=2n
-Xd63 vdd 0 fire63 en63 sn63 sp63 pn63 pp63 hn63 hp63 caulkrail_driver
+Xd63 vdd 0 fire63 en63 0 sn63 sp63 pn63 pp63 hn63 hp63 caulkrail_driver
 Xp63 vdd fire63 en63 sn63 sp63 pn63 pp63 hn63 hp63 en_point offset=3n
-Xd64 vdd 0 fire64 en64 sn64 sp64 pn64 pp64 hn64 hp64 caulkrail_driver
+Xd64 vdd 0 fire64 en64 0 sn64 sp64 pn64 pp64 hn64 hp64 caulkrail_driver
 Xp64 vdd fire64 en64 sn64 sp64 pn64 pp64 hn64 hp64 en_point offset=4n
 
 .control

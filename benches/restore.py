@@ -44,7 +44,7 @@ Vr1 r1in 0 {{vdd*floor(rcode/2)}}
 Rr0 r0in rtrim0 1k
 Rr1 r1in rtrim1 1k
 
-Xdrv rail 0 fire en sn sp pn pp hn hp caulkrail_driver
+Xdrv rail 0 fire en 0 sn sp pn pp hn hp caulkrail_driver
 Xsw rail 0 a b sn sp pn pp hn hp rtrim0 rtrim1 caulkrail_switch
 XC1 rail a sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 b 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158

@@ -28,7 +28,7 @@ Rt2 t2in trim2 1k
 
 * Break the loop at the first stage's gate with a series voltage probe and a
 * shunt current probe (Middlebrook), so both sides keep their own loading.
-Xcore rail 0 band trim0 trim1 trim2 ioff det xg xf vquiet caulkrail_detector_core
+Xcore rail 0 band trim0 trim1 trim2 ioff det ph xg xf vquiet caulkrail_detector_core
 Vprobe xf xg dc 0 ac {vinj}
 Iprobe 0 xf dc 0 ac {iinj}
 Cload det 0 15f

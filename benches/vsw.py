@@ -71,7 +71,7 @@ Rt0 t0in trim0 1k
 Rt1 t1in trim1 1k
 Rt2 t2in trim2 1k
 
-Xdet rail 0 band trim0 trim1 trim2 ioff det caulkrail_detector
+Xdet rail 0 band trim0 trim1 trim2 ioff det ph caulkrail_detector
 * delay-line input estimate
 Cload det 0 15f
 

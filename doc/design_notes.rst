@@ -516,6 +516,56 @@ Slow corners in the high band
    and ss_cold stays open with the late firings there after the step (12 and
    13).
 
+Restore on the ring's phase
+   The slow corners' oscillation after the load step, and the drawn
+   detector's, come from the restore: P conducted from the end of S to the
+   next firing with a 5 to 7 ns time constant, so much of its charge came
+   out on the falling half and in the last quarter before the trough (Design
+   review of the plan, Third review, after the loop at every corner, row
+   19). The detector now brings out ph, high while its phase path's lagged
+   copy of the rail is below its mean, and each driver holds P's two gates
+   off while ph is high (pn = not(fire.enl + sn + ph), pp = nand(ph1, not
+   ph)); S, H and H's delay are as before. An independent review of the
+   change is rows 47 to 55 of doc/design_review.rst.
+
+   A first trial tapped the phase path's third stage s3 (an exploratory
+   netlist, P gated in the top level; schematic detector, bias, delay line
+   and drivers extracted): 8.15 and 8.01 dB at tt, 4.87 dB at ss_hot in the
+   high band, and no late firing after the step at tt, ss_hot and ss_cold.
+   But on a quiet rail s3 rests above mid-rail (1.21, 1.08 and 1.39 V at
+   tt, ss_hot and ff_cold, ``det_op``'s operating point), so ph rested high
+   and P stayed off: a pair left part-restored when the ring dies would be
+   closed by H 41 ns later with a kick of tens of millivolts (review row
+   47). ph is now taken from s2, which rests at its own trip point (0.94,
+   0.90 and 1.00 V), through a minimum inverter whose equal widths put its
+   trip near 0.75 V, so ph rests low at all three corners and P restores
+   freely on a quiet rail. A larger first inverter (1/0.15 nfet, 0.42/0.5
+   pfet) loaded s2 enough to move the phase path's lag at f0 from 43.6 to
+   52.0 degrees at tt; the minimum one gives 48.0 (``det_op``, small
+   signal).
+
+   Built (schematic detector, bias, delay line and drivers extracted, the
+   selected codes; ``signoff sim`` at each corner): 8.09 dB high band and
+   7.91 dB low band at tt (6.85 and 6.05 before), 4.46 dB at ss_hot and
+   5.67 dB at ss_cold in the high band (3.85 and 5.01), trough -0.14 to
+   +0.18 ns at tt, and no late firing after the step in the high band at tt,
+   ss_hot and ff_cold, where ss_hot held a 126 MHz oscillation before. The
+   high band at trim code 0 still rings after the step (16 late firings at
+   tt): one firing's kick of two pairs outgrows the ring it damps (the plan's
+   review, row 22), which this change does not touch. The slow corners'
+   high band is still short of 6 dB.
+
+   With the drawn detector (study configuration with its layout key): at the
+   committed phase-path sizing its phase path is about 1 ns late, the delay
+   trim picks code 0 at every process corner and still leaves the gates
+   1.04 ns late at tt (``chain``), and the step at tt rings (13 late
+   firings). With the phase path three times wider (a study), the delay trim
+   lands at tt (0.04 ns, code 0), the step settles at tt and ss_hot, and tt
+   gives 6.76 dB in the high band, but 4.42 dB in the low band and 2.20 dB
+   at ss_hot in the high band, and trough's settled firings read up to
+   0.65 ns late. The whole-circuit benches therefore stay on the detector's
+   schematic.
+
 Low band at tt
    The low band at tt fired on every other cycle and gave 5.91 dB (fixed
    restore). Two pairs in the low band gave 5.47 dB, one V_SW code lower gave

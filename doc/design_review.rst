@@ -523,3 +523,99 @@ keeps pulsing in either band.
      - minor
      - Documented; the flag reports the detector, not a dump.
      - ``doc/datasheet.md``.
+
+Sixth review, the restore on the ring's phase
+---------------------------------------------
+
+The loop change of the high band's slow corners: the detector brings out ph,
+a copy of its phase path high while the lagged ring is below its mean, and
+each driver holds P off while ph is high; S, H and H's delay are unchanged.
+An independent reviewer read the specification, the plan and this change
+alone, ran nothing, and worked each case by hand from a trial that tapped
+the phase path's third stage. Rows 47 to 55 are its faults. It found no
+overlap of S and P at either device: during S, ph1 is low, so pn is low and
+pp high whatever ph does, and S still waits for pp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - On a rail gone quiet after a firing, ph rests at whatever level the
+       phase path's offset gives. Where it rests high, P stays off and H
+       closes a pair left 6 to 49 % short of restored 41 ns later, pulling
+       the rail down 6 to 52 mV, enough to fire again, every 45 to 50 ns on
+       an idle rail.
+     - serious
+     - The trial's s3 did rest high (1.21 V at tt). ph now comes from s2,
+       which rests at its own trip point (0.90 to 1.00 V), through a
+       minimum inverter whose trip sits near 0.75 V, so ph rests low and P
+       restores freely on a quiet rail. Not done: P forced on a set time
+       after the last firing, and a run over mismatch samples.
+     - ``det_op``'s operating point at tt, ss_hot and ff_cold (ph at 0 V);
+       ``step`` (no late firing after the ring dies at tt, ss_hot and
+       ff_cold). No bench of its own yet rings the rail once above V_SW and
+       watches H close: pending.
+   * - 48
+     - The change does not reach 6 dB at ss_hot in the high band, since S
+       still lasts about 3 ns there and ends after ph falls.
+     - serious
+     - Not fixed here: a fixed-length S and a faster dump at ss are the
+       next changes (the plan's review, rows 20 and 21).
+     - ``suppression`` at every corner (4.46 dB at ss_hot, 5.67 dB at
+       ss_cold; signoff/pending).
+   * - 49
+     - The phase path's lag is not controlled: about 44 degrees at tt, more
+       at ss, less in the low band, and off resonance it moves further, so
+       P can still run into the last quarter before the trough. The delay
+       trim acts on fire, not on ph.
+     - moderate
+     - ph is taken one stage earlier than in the trial (s2, not s3). A bench
+       of ph's edges against the rail's mean crossings is not built.
+     - ``det_op`` (phase path's lag at f0: 48.0 degrees at tt, 63.6 at
+       ss_hot, 31.4 at ff_cold); a ph phase bench is pending.
+   * - 50
+     - A setting change through en = 000 could end with a pair part-restored
+       when the control logic's wait is shorter than H's delay.
+     - moderate
+     - The first wait is 200 ns against H's 28 to 41 ns, and with ph
+       resting low P also restores freely once the ring dies.
+     - ``reconfig`` (row ``reconfig_drain``, ss_hot in CI).
+   * - 51
+     - On a supply ramp ph could rest high and leave the pairs' middle nodes
+       floating until H closes, which then draws their whole charge.
+     - moderate
+     - ph rests low on a quiet rail; H's turn-on is as before.
+     - ``startup`` at every corner.
+   * - 52
+     - The buffer loads the phase path and ph's full-swing wire can couple
+       into the level path.
+     - moderate
+     - A minimum first inverter (about 1 fF on s2); ph leaves the band
+       downwards and runs on a corridor trunk of its own, a track below the
+       static band nodes, to its port at the detector's right edge.
+     - ``det_op`` (lag), the detector's LVS and DRC; ``det_cmp`` extracted.
+   * - 53
+     - When ph is already high at fire, S no longer waits for P's turn-off
+       path, so S's gates move earlier and the enable latch's margin shrinks.
+     - moderate
+     - The delay trim is chosen again with the new driver
+       (``make dtrim-codes``).
+     - ``trough`` at every corner; ``en_latch`` (its rows stay open).
+   * - 54
+     - ph can follow the 1 GHz sine at ff_cold, and if its buffer sat on
+       the quiet supply it would move the detector's bias.
+     - minor
+     - The ph buffer is on the rail, not the quiet supply.
+     - ``false_trigger`` at every corner.
+   * - 55
+     - Mismatch in the phase path skews ph's edges by up to 16 degrees on an
+       18 mV ring.
+     - minor
+     - Not budgeted yet.
+     - ``suppression`` over mismatch samples: not run for this change.

@@ -13,6 +13,9 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "caulkrail_detector.gds")
 # band of logic and matched pairs: pfet row over an nfet row around one channel.
 # Each stack is (devices, finger width, strips and gates, rail or well net, lvt).
 PFETS = [
+    ("XMq3p", 4, "vdd phb ph", "vdd", False),
+    ("XMq2p", 1, "vdd phr phb", "vdd", False),
+    ("XMq1p", 0.42, "vdd s2 phr", "vdd", False),
     ("XMp4p", 2, "vdd s3 s4", "vdd", False),
     ("XMp3p", 0.84, "vdd s2:0.35 s3", "vdd", True),
     ("XMp1p XMp2p", 0.84, "s1 z:0.35 vquiet s1:0.35 s2", "vquiet", True),
@@ -25,6 +28,9 @@ PFETS = [
     ("XMhp", 4, "hplow band filt band hplow band filt band hplow band filt", "vdd", False),
 ]
 NFETS = [
+    ("XMq3n", 2, "vss phb ph", "vss", False),
+    ("XMq2n", 0.5, "vss phr phb", "vss", False),
+    ("XMq1n", 0.42, "vss s2 phr", "vss", False),
     ("XMp4n", 0.42, "vss s3:1 s4", "vss", False),
     ("XMp3n", 0.42, "vss s2:0.5 s3", "vss", True),
     ("XMp1n XMp2n", 0.42, "s1 z:0.5 vss s1:0.5 s2", "vss", True),
@@ -42,7 +48,7 @@ NFETS = [
 
 # stacks that line up across the channel, so their gates and outputs join straight across:
 # the matched pairs (first and gain stage ABBA, phase inverters) and the inverters
-ALIGN = [("XM1p XM2p", "XM1n XM2n"), ("XMp1p XMp2p", "XMp1n XMp2n"), ("XMp3p", "XMp3n"),
+ALIGN = [("XMq3p", "XMq3n"), ("XMq2p", "XMq2n"), ("XMq1p", "XMq1n"), ("XM1p XM2p", "XM1n XM2n"), ("XMp1p XMp2p", "XMp1n XMp2n"), ("XMp3p", "XMp3n"),
          ("XMp4p", "XMp4n"), ("XMb1p", "XMb1n"), ("XMb2p", "XMb2n"), ("XMnpl XMnpp", "XMndl XMndp"),
          ("XMbp", "XMbn")]
 
@@ -108,8 +114,9 @@ MIMS = [
 ]
 
 # trunk order from the top of the corridor down, None for an empty track: the sensitive
-# nets apart from each other, and the copies of the rail together at the bottom
-TRUNKS = ["vquiet", "i0", "i1", "i2", "node_a", None, "z", "p", "filt", "hplow", "c1low", "cplow"]
+# nets apart from each other, the copies of the rail together, and the drivers' phase
+# copy ph last, a track below the static band nodes, out to its port at the right edge
+TRUNKS = ["vquiet", "i0", "i1", "i2", "node_a", None, "z", "p", "filt", "hplow", "c1low", "cplow", None, "ph"]
 
 
 def check(condition, message):
@@ -405,8 +412,9 @@ def channel_draw(cell, plan, dy, upper_rail, lower_rail):
             drawn = kit.stack_draw(cell, row, row["x"], edge, side, rail)
             for net, x, y in drawn["pins"]:
                 if net == row["well"]:
-                    # a dummy's gate pin sits under a rail strip: close the gap up to its met1
-                    inside = edge - side * 0.5
+                    # a dummy's gate pin sits under a rail strip: close the gap up to its met1,
+                    # on the lower row to the middle of the tap's met1, clear of its edge
+                    inside = edge - side * (0.5 if side < 0 else 0.7)
                     kit.box(cell, "met1", x - 0.13, min(y, inside), x + 0.13, max(y, inside))
                 else:
                     pins[half].append((net, x, y))
@@ -479,7 +487,7 @@ def well_groups(plans):
 
 # band
 
-BAND_EXITS = ["node_a", "i0", "i1", "i2", "filt", "hplow", "c1low", "cplow"]
+BAND_EXITS = ["node_a", "i0", "i1", "i2", "filt", "hplow", "c1low", "cplow", "ph"]
 # det keeps its track in the upper half, away from the trim tracks
 BAND_EDGES = dict({net: "right" for net in BAND_PORTS}, x="left", y="left", det="right:upper")
 
@@ -581,7 +589,7 @@ RF_PITCH = 1.6
 RT_LENGTH = 12.3
 RT_Y = 4.05
 FEEDBACK_HEIGHT = RT_Y + 1.0
-BAND_GAP = 4.5
+BAND_GAP = 4.8
 # heights of the x and y runs over XRfb's heads, above its top segment and under the offset
 # rows' lower rail, and their lanes up to the band: y at the offset rows' edge, x beside the
 # band, with XRfb's met4 risers for s1 and z between them
@@ -819,6 +827,10 @@ def route_corridor(cell, terminals, top_y, fixed=()):
     for net, x in fixed:
         drops.append((net, x, trunk_y[net], trunk_y[net]))
         kit.box(cell, "met3", x - 0.25, trunk_y[net] - 0.25, x + 0.25, trunk_y[net] + 0.25)
+        # a drop of the same net closer than a drop's spacing is joined to it in met3
+        for other, x2, _ in terminals:
+            if other == net and 0 < abs(x2 - x) < VERTICAL_SPACE + 0.5:
+                kit.box(cell, "met3", min(x, x2) - 0.25, trunk_y[net] - 0.25, max(x, x2) + 0.25, trunk_y[net] + 0.25)
 
     # no two drops of different nets may share a column where they overlap
     for index, (net, x, low, high) in enumerate(drops):
@@ -963,6 +975,12 @@ def draw():
         if min(quiet_terminals) - 1.0 <= x <= max(quiet_terminals) + 1.0:
             fixed.append(("vquiet", x))
     trunk_y = route_corridor(cell, terminals, corridor_top, fixed)
+
+    # ph on its trunk out to the right edge, where the drivers take it
+    exit_x = [x for net, x, _ in terminals if net == "ph"]
+    y = trunk_y["ph"]
+    kit.box(cell, "met4", min(exit_x) - TRUNK / 2, y - TRUNK / 2, right, y + TRUNK / 2)
+    kit.port(cell, "ph", "met4", (right - 1.0, y - TRUNK / 2, right, y + TRUNK / 2))
     for net, x in fixed:
         kit.box(cell, "via2", x - 0.1, trunk_y[net] - 0.1, x + 0.1, trunk_y[net] + 0.1)
         kit.box(cell, "met2", x - 0.3, trunk_y[net] - 0.3, x + 0.3, trunk_y[net] + 0.3)

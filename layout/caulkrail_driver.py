@@ -18,10 +18,11 @@ PFETS = [
     ("Me1", 4, "vdd enlb enl"),
     ("Mg1 Mg2", 3, "vdd fire gob enl vdd"),
     ("Ma4 Ma5 Ma6", 4, "vdd fire a2 sn ph1 sn a2 enl vdd"),
-    ("Mb4 Mb5 Mb6", 2, "pn sn b2 fire vdd enl b2"),
+    ("Mi2", 2, "vdd ph phn"),
+    ("Mb4 Mb5 Mb6 Mb8", 3, "pn ph b3 sn b2 fire vdd enl b2"),
     ("Mc1", 8, "vdd gob go gob vdd"),
     ("Mc3", 6, "vdd ph1 ph1b ph1 vdd"),
-    ("Mc5", 8, "vdd ph1 pp ph1 vdd"),
+    ("Mc5 Mc11", 8, "vdd ph1 pp ph1 vdd phn pp phn vdd"),
     ("Md9 Md10", 4, "vdd go s1b ph1b vdd"),
     ("Mr2", 1, "vdd d db"),
     ("Mr4", 2, "vdd db dd"),
@@ -41,10 +42,11 @@ NFETS = [
     ("Mg3 Mg4", 6, "gob fire g1 enl vss"),
     ("Ma1 Ma2", 5, "ph1" + " fire a1 enl vss enl a1 fire ph1" * 2),
     ("Ma3", 6, "vss sn ph1"),
-    ("Mb1 Mb2 Mb3", 3, "pn fire b1 enl vss sn pn"),
+    ("Mi1", 1, "vss ph phn"),
+    ("Mb1 Mb2 Mb3 Mb7", 3, "pn fire b1 enl vss sn pn ph vss"),
     ("Mc2", 4, "vss gob go"),
     ("Mc4", 3, "vss ph1 ph1b"),
-    ("Mc6", 2, "vss ph1 pp"),
+    ("Mc6 Mc12", 4, "pp ph1 c2 phn vss"),
     ("Md11 Md12 Md1", 8, "s1b go d4 ph1b vss ph1b hn ph1b vss"),
     ("Mr1 Mr5", 1, "d ph1b vss db dd"),
     ("Mr3", 0.42, "vss d db"),
@@ -58,7 +60,7 @@ NFETS = [
 # nfet stacks that start no further left than a pfet stack, so each output stage lines up
 ALIGN = {"Mc9 Mc10": "Mc7", "Md6 Md7 Md8": "Md5 Md13 Md14", "Mf3": "Mf1 Mf2"}
 
-INPUTS = ["fire", "en"]
+INPUTS = ["fire", "en", "ph"]
 OUTPUTS = ["sn", "sp", "pn", "pp", "hn", "hp"]
 
 # channel: met2 tracks, met1 down from the rows, met3 between the two halves
@@ -69,6 +71,9 @@ VERTICAL = 0.33
 VERTICAL_SPACE = 0.75
 RAIL = 1.6
 MARGIN = 0.5
+# extra room between the halves, where an upper and a lower pin near one x drop onto
+# neighbouring tracks
+HALF_GAP = 0.1
 
 # restore delay: five res_high_po segments in a serpentine, and the MIM
 RESISTOR_LENGTH = 26
@@ -232,7 +237,7 @@ def draw():
     n_depth = kit.stack_depth("n", max(len(plan["rows"]) for plan in nfets))
     upper_y = {net: kit.snap(-p_depth - 0.3 - TRACK_PITCH * index) for net, index in upper_track.items()}
     upper_bottom = -p_depth - 0.3 - TRACK_PITCH * (upper_count - 1)
-    lower_top = upper_bottom - TRACK_PITCH
+    lower_top = upper_bottom - TRACK_PITCH - HALF_GAP
     n_edge = kit.snap(lower_top - TRACK_PITCH * (lower_count - 1) - 0.3 - n_depth)
     lower_y = {net: kit.snap(n_edge + n_depth + 0.3 + TRACK_PITCH * index) for net, index in lower_track.items()}
 

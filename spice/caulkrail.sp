@@ -8,11 +8,13 @@
 
 * core
 Xbias vdd vss ibias vbp vbn ioff caulkrail_bias
-Xdet vdd vss band trim0 trim1 trim2 ioff det caulkrail_detector
+* ph, the detector's phase copy of the ring, holds each pair's restore P off
+* while the ring is below its mean
+Xdet vdd vss band trim0 trim1 trim2 ioff det ph caulkrail_detector
 Xdelay vdd vss band dtrim0 dtrim1 dtrim2 vbp vbn det fire caulkrail_delay
 
 * pair 0
-Xdrv0 vdd vss fire en0 sn0 sp0 pn0 pp0 hn0 hp0 caulkrail_driver
+Xdrv0 vdd vss fire en0 ph sn0 sp0 pn0 pp0 hn0 hp0 caulkrail_driver
 Xsw0 vdd vss a0 b0 sn0 sp0 pn0 pp0 hn0 hp0 rtrim0 rtrim1 caulkrail_switch
 Rwt0 vdd top0 0.25
 XC10 top0 a0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
@@ -20,7 +22,7 @@ XC20 b0 vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cwa0 a0 vss 1p
 
 * pair 1
-Xdrv1 vdd vss fire en1 sn1 sp1 pn1 pp1 hn1 hp1 caulkrail_driver
+Xdrv1 vdd vss fire en1 ph sn1 sp1 pn1 pp1 hn1 hp1 caulkrail_driver
 Xsw1 vdd vss a1 b1 sn1 sp1 pn1 pp1 hn1 hp1 rtrim0 rtrim1 caulkrail_switch
 Rwt1 vdd top1 0.25
 XC11 top1 a1 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
@@ -28,7 +30,7 @@ XC21 b1 vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cwa1 a1 vss 1p
 
 * pair 2
-Xdrv2 vdd vss fire en2 sn2 sp2 pn2 pp2 hn2 hp2 caulkrail_driver
+Xdrv2 vdd vss fire en2 ph sn2 sp2 pn2 pp2 hn2 hp2 caulkrail_driver
 Xsw2 vdd vss a2 b2 sn2 sp2 pn2 pp2 hn2 hp2 rtrim0 rtrim1 caulkrail_switch
 Rwt2 vdd top2 0.25
 XC12 top2 a2 sky130_fd_pr__cap_mim_m3_1 w=158 l=158

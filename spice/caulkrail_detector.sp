@@ -1,13 +1,13 @@
 * caulkrail resonant detector
-.subckt caulkrail_detector vdd vss band trim0 trim1 trim2 ioff det
+.subckt caulkrail_detector vdd vss band trim0 trim1 trim2 ioff det ph
 * the first stage's loop closes here, gate xg on the input resistor and feedback
 * node x (the stability bench opens it). The quiet supply comes out of the core
 * as xcore_vquiet, the name that the flat extraction gives it, so a bench that
 * holds the detector inside the top level probes it alike on both netlists
-Xcore vdd vss band trim0 trim1 trim2 ioff det x x xcore_vquiet caulkrail_detector_core
+Xcore vdd vss band trim0 trim1 trim2 ioff det ph x x xcore_vquiet caulkrail_detector_core
 .ends caulkrail_detector
 
-.subckt caulkrail_detector_core vdd vss band trim0 trim1 trim2 ioff det xg x vquiet
+.subckt caulkrail_detector_core vdd vss band trim0 trim1 trim2 ioff det ph xg x vquiet
 
 * band control inverter on the rail, static level only
 XMbn bandb band vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -146,4 +146,18 @@ XMndp det s4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * s4's pfet sits at the rail end, so det's own edges do not kick the weak s4 node
 XMnpl nor s4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMnpp det d2 nor vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* phase copy for the drivers: ph high while the lagged ring is below its mean,
+* from s2, the phase path's second stage, which lags the rail least after z.
+* The first inverter is minimum size, to load s2 with about 1 fF of gate, and
+* skewed by its equal widths (trip near 0.75 V at tt against s2's rest at 0.90
+* to 1.00 V over the corners), so ph rests low on a quiet rail and P restores
+* freely there; on a ring s2 swings near rail to rail, and the skew moves ph's
+* edges by about 3 mV referred to z. The last inverter drives the three
+* drivers' phase inputs (about 15 fF with their wiring) in about 0.1 ns
+XMq1n phr s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMq1p phr s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMq2n phb phr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMq2p phb phr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq3n ph phb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq3p ph phb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends caulkrail_detector_core

@@ -1,5 +1,5 @@
 * caulkrail restack driver
-.subckt caulkrail_driver vdd vss fire en sn sp pn pp hn hp
+.subckt caulkrail_driver vdd vss fire en ph sn sp pn pp hn hp
 
 * enable latch, transparent while fire and sn are low
 * minimum static CMOS throughout, so no idle current
@@ -39,13 +39,23 @@ XMa4 a2 fire vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMa5 a2 enl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMa6 ph1 sn a2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* first-stage copy on the P nfet gate (15 fF), so pn falls one gate after fire
+* phase copy of the ring from the detector, ph high while the lagged ring is
+* below its mean; P waits while it is high, so the restore draws its charge on
+* the rising half and around the crest. phn is its local inverse for pp
+XMi1 phn ph vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi2 phn ph vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* first-stage copy on the P nfet gate (15 fF), so pn falls one gate after fire,
+* pn = not(fire.enl + sn + ph); the third series pfet is wider to keep the
+* pull-up's strength
 XMb1 pn fire b1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMb2 b1 enl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMb3 pn sn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMb4 b2 fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb5 b2 enl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb6 pn sn b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb7 pn ph vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb4 b2 fire vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb5 b2 enl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb6 b3 sn b2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb8 pn ph b3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * second stage
 * go and ph1b, 4:1 pull-up, feed the S request and the H nfet gate
@@ -53,9 +63,12 @@ XMc1 go gob vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58
 XMc2 go gob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc3 ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMc4 ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* P pfet gate, 16 um pull-up turns P off fast, 2 um pull-down turns it on slowly
+* P pfet gate pp = nand(ph1, phn), 16 um pull-ups turn P off fast on either
+* input, 4 um series pull-downs (2 um alone before the phase input) turn it on slowly
 XMc5 pp ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMc6 pp ph1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMc11 pp phn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMc6 pp ph1 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc12 c2 phn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * H pfet gate hp = nand(ph1, dd), 1.1 pF
 * 96 um pull-up turns H off in about 100 ps at tt, 8 um series pull-down turns it on in about 1 ns
 XMc7 hp ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=27.84 as=27.84 pd=192.58 ps=192.58

@@ -566,6 +566,14 @@ Restore on the ring's phase
    0.65 ns late. The whole-circuit benches therefore stay on the detector's
    schematic.
 
+   ph's buffer costs the drawn detector what its relayout had gained: with
+   the buffer's three stacks at the band's left end and s2 loaded by the
+   first inverter, the extraction (signoff/caulkrail_detector.toml) puts
+   det -0.20 ns ahead of the trough at tt and the phase event at -0.63 and
+   0.08 ns on 20 and 100 mV rings, as before the relayout, and the level
+   path's own row reads 0.71, 1.02, 1.12 and 0.51 ns at tt, ss_hot, ss_cold
+   and ff_cold (1,762 fF of wiring).
+
 Low band at tt
    The low band at tt fired on every other cycle and gave 5.91 dB (fixed
    restore). Two pairs in the low band gave 5.47 dB, one V_SW code lower gave

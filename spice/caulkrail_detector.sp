@@ -152,12 +152,16 @@ XMnpp det d2 nor vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 * skewed by its equal widths (trip near 0.75 V at tt against s2's rest at 0.90
 * to 1.00 V over the corners), so ph rests low on a quiet rail and P restores
 * freely there; on a ring s2 swings near rail to rail, and the skew moves ph's
-* edges by about 3 mV referred to z. The last inverter drives the three
-* drivers' phase inputs (about 15 fF with their wiring) in about 0.1 ns
+* edges by about 3 mV referred to z. The last stage, ph = nor(phb, bandb),
+* drives the three drivers' phase inputs (about 15 fF with their wiring) in
+* about 0.1 ns, and holds ph low in the low band, where the restore as it was
+* kept 6 dB at every corner and the gated one fell to 4.2 dB at ss_hot
 XMq1n phr s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMq1p phr s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMq2n phb phr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMq2p phb phr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMq3n ph phb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq3p ph phb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq4n ph bandb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq4p q4 bandb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMq3p ph phb q4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends caulkrail_detector_core

@@ -62,9 +62,9 @@ The four core blocks are drawn with gdstk by one script each in `layout/`, and e
 | caulkrail_bias | 47.8 x 29.9 um | 115 fF | offset current into the detector, 9.4 to 10.6 uA | 10.30 to 10.45 uA |
 | caulkrail_delay | 55.6 x 57.6 um | 365 fF | det to fire at delay code 0, high band, 0.6 ns or less | 0.36 to 0.57 ns |
 | caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
-| caulkrail_detector | 183.9 x 191.7 um | 1,737 fF | level crossing to det, high band, 1.0 ns or less | **0.50 to 1.10 ns** |
+| caulkrail_detector | 183.9 x 191.7 um | 1,762 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.12 ns** |
 
-The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which ran about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y. The layout now places that resistor beside the phase inverters, keeps x and y a track apart and puts node_a on the high-pass capacitors' top plates: the phase path came a quarter of a nanosecond earlier (det 0.05 ns ahead of the trough at tt against -0.20 ns, and 1.34 ns on the schematic), the level path did not move. Run in the whole circuit at tt with its layout key (signoff sim, high band), this drawn detector gives 5.56 dB, a first firing 1.08 ns late and, after the load step, a 135 MHz oscillation that never stops; with its phase path three times wider the step still rings. The loop's restore on the ring's falling half is what turns that delay into an oscillation, so the detector's extraction waits for the loop change (`doc/design_notes.rst`, XRfb beside the phase inverters). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
+The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which ran about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y. The layout now places that resistor beside the phase inverters, keeps x and y a track apart and puts node_a on the high-pass capacitors' top plates, which brought the phase path a quarter of a nanosecond earlier; the buffer of the new phase output ph then took that back (det -0.20 ns ahead of the trough at tt, 1.34 ns on the schematic). In the whole circuit at tt with its layout key (signoff sim, high band), the drawn detector gave 5.56 dB, a first firing 1.08 ns late and, after the load step, a 135 MHz oscillation that never stopped, before the restore was put on the ring's phase. With P on the ring's phase and the phase path three times wider, the step settles at tt and ss_hot, but the low band gives 4.42 dB at tt and the high band 2.20 dB at ss_hot, so the whole-circuit benches stay on the detector's schematic (`doc/design_notes.rst`, XRfb beside the phase inverters, and Restore on the ring's phase). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 
 ![Bias layout](doc/layout_caulkrail_bias.png)
 
@@ -118,11 +118,11 @@ The three trim procedures run at 27 C and 1.8 V with mismatch off, through `sign
 | rtrim0, rtrim1 | input | restore trim code: 132, 103, 85 or 71 ohm at tt from each moving node to its rail |
 | fire | output | high while a droop is being damped |
 
-Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 3) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000; the control logic does this by itself. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`). Note also that an en change arriving 0.12 to 0.56 ns before a fire edge can cut that S pulse short or start it late, and when en falls S can overlap P for up to 0.15 ns (`en_latch`, listed in `signoff/pending`); the control logic's en writes are not timed against fire, so such a pulse can happen once at each setting change.
+Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 2) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000; the control logic does this by itself. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`). Note also that an en change arriving 0.12 to 0.56 ns before a fire edge can cut that S pulse short or start it late, and when en falls S can overlap P for up to 0.15 ns (`en_latch`, listed in `signoff/pending`); the control logic's en writes are not timed against fire, so such a pulse can happen once at each setting change.
 
 The control logic `caulkrail_ctrl` (`rtl/caulkrail_ctrl.sv`, synthesisable SystemVerilog) holds en, band and the three trim codes behind a small APB-style port (`clk`, `rst_n`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`) and drives the analog pins of the same names. Its registers are CTRL (0x0: en in bits 2:0, band in bit 3, reset 0x08), TRIM (0x1: trim in 2:0, dtrim in 6:4, reset 0x04), RTRIM (0x2: rtrim in 1:0), STATUS (0x3: busy in bit 0, a sticky fire flag in bit 1, write 1 to clear) and COUNT (0x4: clock cycles with a caught fire, saturating at 255, any write clears). A write that changes band or a trim code drives en to 000, waits a fixed 20 cycles (200 ns at 100 MHz, longer than a low-band period, the 41 ns hold delay and the restore), applies the setting, waits 20 cycles more and drives en again. It never waits for fire to stay low, since a clock-locked load can keep fire pulsing for ever. Write band and en together in one CTRL write. fire is caught by a flop that fire sets asynchronously, so a 2.5 ns pulse between clock edges is never lost, and a two-flop synchroniser feeds the flag and the count; the flag also records fires while en = 000. rst_n must be held low across one rising edge of clk. `doc/datasheet.md` has the full register table.
 
-The detector has two paths. The level path band-passes the rail, with a high-pass at the band's resonance and low-pass poles from the rail filter and the first stage, and a trimmed offset current at the input of a resistive-feedback inverter sets V_SW, so a matched inverter trips when the rail droops past V_SW. The phase path AC-couples a copy of the rail into a self-biased inverter and two matched stages, whose zero crossing leads the trough by about 1.3 ns at tt (high band) at any ring amplitude. det rises when both agree, so a large ring is timed on its phase and a small one on its level. The delay line passes det through two current-starved stages whose load is set by band and by the delay trim. Each driver joins its pair through an lvt transmission gate in S, restores through P, a poly resistor set by the restore trim, and closes the 5 ohm hold H only after about 41 ns without a firing, so a pair that fires every cycle restores through P alone.
+The detector has two paths. The level path band-passes the rail, with a high-pass at the band's resonance and low-pass poles from the rail filter and the first stage, and a trimmed offset current at the input of a resistive-feedback inverter sets V_SW, so a matched inverter trips when the rail droops past V_SW. The phase path AC-couples a copy of the rail into a self-biased inverter and two matched stages, whose zero crossing leads the trough by about 1.3 ns at tt (high band) at any ring amplitude. det rises when both agree, so a large ring is timed on its phase and a small one on its level. The delay line passes det through two current-starved stages whose load is set by band and by the delay trim. Each driver joins its pair through an lvt transmission gate in S, restores through P, a poly resistor set by the restore trim, and closes the 5 ohm hold H only after about 41 ns without a firing, so a pair that fires every cycle restores through P alone. The detector also brings out ph, a copy of its phase path that is high while the lagged ring is below its mean, and each driver holds P off while ph is high, so the restore draws its charge on the ring's rising half and around its crest instead of deepening the next droop. On a quiet rail ph rests low and P restores freely.
 
 ## Block benches
 

@@ -13,7 +13,7 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "caulkrail_detector.gds")
 # band of logic and matched pairs: pfet row over an nfet row around one channel.
 # Each stack is (devices, finger width, strips and gates, rail or well net, lvt).
 PFETS = [
-    ("XMq3p", 4, "vdd phb ph", "vdd", False),
+    ("XMq4p XMq3p", 4, "vdd bandb q4 phb ph", "vdd", False),
     ("XMq2p", 1, "vdd phr phb", "vdd", False),
     ("XMq1p", 0.42, "vdd s2 phr", "vdd", False),
     ("XMp4p", 2, "vdd s3 s4", "vdd", False),
@@ -28,7 +28,7 @@ PFETS = [
     ("XMhp", 4, "hplow band filt band hplow band filt band hplow band filt", "vdd", False),
 ]
 NFETS = [
-    ("XMq3n", 2, "vss phb ph", "vss", False),
+    ("XMq3n XMq4n", 2, "ph phb vss bandb ph", "vss", False),
     ("XMq2n", 0.5, "vss phr phb", "vss", False),
     ("XMq1n", 0.42, "vss s2 phr", "vss", False),
     ("XMp4n", 0.42, "vss s3:1 s4", "vss", False),
@@ -48,7 +48,7 @@ NFETS = [
 
 # stacks that line up across the channel, so their gates and outputs join straight across:
 # the matched pairs (first and gain stage ABBA, phase inverters) and the inverters
-ALIGN = [("XMq3p", "XMq3n"), ("XMq2p", "XMq2n"), ("XMq1p", "XMq1n"), ("XM1p XM2p", "XM1n XM2n"), ("XMp1p XMp2p", "XMp1n XMp2n"), ("XMp3p", "XMp3n"),
+ALIGN = [("XMq4p XMq3p", "XMq3n XMq4n"), ("XMq2p", "XMq2n"), ("XMq1p", "XMq1n"), ("XM1p XM2p", "XM1n XM2n"), ("XMp1p XMp2p", "XMp1n XMp2n"), ("XMp3p", "XMp3n"),
          ("XMp4p", "XMp4n"), ("XMb1p", "XMb1n"), ("XMb2p", "XMb2n"), ("XMnpl XMnpp", "XMndl XMndp"),
          ("XMbp", "XMbn")]
 
@@ -589,7 +589,7 @@ RF_PITCH = 1.6
 RT_LENGTH = 12.3
 RT_Y = 4.05
 FEEDBACK_HEIGHT = RT_Y + 1.0
-BAND_GAP = 4.8
+BAND_GAP = 5.4
 # heights of the x and y runs over XRfb's heads, above its top segment and under the offset
 # rows' lower rail, and their lanes up to the band: y at the offset rows' edge, x beside the
 # band, with XRfb's met4 risers for s1 and z between them

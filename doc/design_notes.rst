@@ -544,16 +544,43 @@ Restore on the ring's phase
    52.0 degrees at tt; the minimum one gives 48.0 (``det_op``, small
    signal).
 
-   Built (schematic detector, bias, delay line and drivers extracted, the
-   selected codes; ``signoff sim`` at each corner): 8.09 dB high band and
-   7.91 dB low band at tt (6.85 and 6.05 before), 4.46 dB at ss_hot and
-   5.67 dB at ss_cold in the high band (3.85 and 5.01), trough -0.14 to
-   +0.18 ns at tt, and no late firing after the step in the high band at tt,
-   ss_hot and ff_cold, where ss_hot held a 126 MHz oscillation before. The
+   Built with ph's last stage an inverter (schematic detector, bias, delay
+   line and drivers extracted, the selected codes; ``signoff sim`` at each
+   corner): 8.09 dB high band and 7.91 dB low band at tt (6.85 and 6.05
+   before), 4.46 dB at ss_hot and 5.67 dB at ss_cold in the high band (3.85
+   and 5.01), trough -0.14 to +0.18 ns at tt, and no late firing after the
+   step in the high band at tt, ss_hot and ff_cold, where ss_hot held a
+   126 MHz oscillation before. The
    high band at trim code 0 still rings after the step (16 late firings at
    tt): one firing's kick of two pairs outgrows the ring it damps (the plan's
    review, row 22), which this change does not touch. The slow corners'
    high band is still short of 6 dB.
+
+   With ph gating P in both bands, the sign-off run of signoff/caulkrail.toml
+   (the same netlists) gave the low band 7.91, 4.16, 4.50 and 8.30 dB at tt,
+   ss_hot, ss_cold and ff_cold, against 6.05, 6.41, 7.08 and 6.31 dB with
+   the restore as it was: at ss the phase path lags least in the low band
+   and P's window falls where it starves the pair. The low band had met
+   6 dB and settled at every corner without the gate, so ph is now held low
+   there (ph = nor(phb, bandb)), and the change acts in the high band
+   alone. The same run put the high band at 8.09, 4.46, 5.67 and 9.92 dB,
+   trough at ss_cold up to 0.85 ns late (0.80 allowed; 0.34 to 0.44 before),
+   the loop model 2.05 dB under the transistors at ff_cold in the high band,
+   since the model's circuit still restores from the end of S, and one S
+   pulse cut short in en_write at tt (phase 2).
+
+   The sign-off run with ph held low in the low band (ph's last stage a
+   nor with 4 um series pfets) gives the high band 8.01, 4.31, 5.43 and
+   9.93 dB and the low band 6.08, 6.42, 7.11 and 7.53 dB at tt, ss_hot,
+   ss_cold and ff_cold; the low band settles after the step at every corner
+   and code 0, and the loop model agrees in the low band at every corner.
+   But the high band at ss_cold rang again after the step (13 late
+   firings), where the run with an inverter there settled: ph now rises
+   through two series pfets, later, and ss_cold sits on the edge of the
+   ringing. Trough reads up to 0.83 ns late at ss_cold, the model 2.10 dB
+   under the transistors at ff_cold in the high band, and en_write cuts one
+   S pulse at tt. These stay open in signoff/pending; wider series pfets in
+   ph's last stage are the next run.
 
    With the drawn detector (study configuration with its layout key): at the
    committed phase-path sizing its phase path is about 1 ns late, the delay
@@ -569,10 +596,10 @@ Restore on the ring's phase
    ph's buffer costs the drawn detector what its relayout had gained: with
    the buffer's three stacks at the band's left end and s2 loaded by the
    first inverter, the extraction (signoff/caulkrail_detector.toml) puts
-   det -0.20 ns ahead of the trough at tt and the phase event at -0.63 and
-   0.08 ns on 20 and 100 mV rings, as before the relayout, and the level
+   det -0.20 ns ahead of the trough at tt and the phase event at -0.66 and
+   0.07 ns on 20 and 100 mV rings, as before the relayout, and the level
    path's own row reads 0.71, 1.02, 1.12 and 0.51 ns at tt, ss_hot, ss_cold
-   and ff_cold (1,762 fF of wiring).
+   and ff_cold (1,760 fF of wiring).
 
 Low band at tt
    The low band at tt fired on every other cycle and gave 5.91 dB (fixed

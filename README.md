@@ -17,33 +17,33 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
 
 ## Results at every corner
 
-Every figure below comes from one sign-off run of `signoff/caulkrail.toml`, simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin.
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (run by hand on the committed netlists, before the CI run of the same commit), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 6.85 dB | **3.85 dB** | **5.01 dB** | 7.45 dB |
-| Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 6.05 dB | 6.41 dB | 7.08 dB | 6.31 dB |
+| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 8.01 dB | **4.31 dB** | **5.43 dB** | 9.93 dB |
+| Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 6.08 dB | 6.42 dB | 7.11 dB | 7.53 dB |
 | Trimmed V_SW over supply, temperature and both bands, nominal | 18 to 42 mV | 29.5 to 36.3 mV | 27.5 to 35.1 mV | 27.5 to 35.1 mV | 28.7 to 34.3 mV |
 | The same, mean and 3 sigma of 16 mismatch samples (tt) | 18 to 42 mV | 25.0 to 40.6 mV | | | |
 | Untrimmed V_SW at the middle code, 27 C, 1.8 V (reported) | | 27.9 mV nominal, 23.8 mV at 3 sigma of 16 samples | | | |
-| Charge boost at 50 mV | 5 or more | 8.58 | 7.70 | 7.57 | 9.32 |
-| Joining gates against the trough, first and settled firings | within 0.8 ns | -0.20 to +0.10 ns | +0.31 to +0.52 ns | +0.34 to +0.44 ns | -0.25 to +0.08 ns |
+| Charge boost at 50 mV | 5 or more | 8.57 | 7.69 | 7.56 | 9.30 |
+| Joining gates against the trough, first and settled firings | within 0.8 ns | -0.14 to +0.18 ns | **+0.60 to +0.81 ns** | **+0.50 to +0.83 ns** | -0.54 to +0.12 ns |
 | False triggers, 1 GHz 60 mV sine, high and low band | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Quiescent current, reference included | 400 uA or less | 217 uA | | | |
+| Quiescent current, reference included | 400 uA or less | 221 uA | | | |
 | Phase margin of the first stage | 60 degrees or more | 98 deg | 104 deg | 96 deg | 97 deg |
-| Late firings after a 60 mA step, high band | none | 0 | **12** | **13** | 0 |
+| Late firings after a 60 mA step, high band | none | 0 | 0 | **13** | 0 |
 | Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Late firings after the step, high band, trim code 0 | none | **15** | | | **16** |
-| Start-up after a 1 us supply ramp | 2000 ns or less | 58 ns | 74 ns | 74 ns | 40 ns |
-| Model less transistors, high band | within 1.5 dB | +1.19 dB | +1.42 dB | +0.56 dB | +1.42 dB |
-| Model less transistors, low band | within 1.5 dB | +0.81 dB | +0.15 dB | -0.20 dB | **+1.62 dB** |
-| en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | 0 and 0 ns | | | |
-| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV | 127 ns; 0.04, 0.63 mV | 131 ns; 0.02, 0.21 mV | 150 ns; 0.01, 0.23 mV |
-| en stepped from 800 ps before to 300 ps after fire's edge, falling and rising: S pulses cut, S overlapping P or H (`en_latch`) | none | **11 and 6; 0.235 and 0 ns** | **17 and 13; 0.465 and 0 ns** | **16 and 12; 0.205 and 0 ns** | **8 and 3; 0.13 and 0.01 ns** |
+| Late firings after the step, high band, trim code 0 | none | **15** | | | **18** |
+| Start-up after a 1 us supply ramp | 2000 ns or less | 57 ns | 78 ns | 74 ns | 39 ns |
+| Model less transistors, high band | within 1.5 dB | -0.16 dB | +0.81 dB | -0.04 dB | **-2.10 dB** |
+| Model less transistors, low band | within 1.5 dB | +0.82 dB | +0.16 dB | -0.22 dB | +0.52 dB |
+| en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | **1** and 0 ns | | | |
+| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV (before P on phase) | 123 ns; 0.04, 0.62 mV | 131 ns; 0.02, 0.21 mV (before P on phase) | 150 ns; 0.01, 0.23 mV (before P on phase) |
+| en stepped from 800 ps before to 300 ps after fire's edge, falling and rising: S pulses cut, S overlapping P or H (`en_latch`) | none | **11 and 6; 0.235 and 0 ns** (before P on phase) | **18 and 13; 0.55 and 0.035 ns** | **16 and 12; 0.205 and 0 ns** (before P on phase) | **8 and 3; 0.13 and 0.01 ns** (before P on phase) |
 | Control logic: bench failures, unknown outputs after reset (Icarus) | none | 0 and 0 | | | |
 | Control logic flow on sky130hd: routing and antenna violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | none, 0 ns or more | 0, +0.893 ns, +0.146 ns | | | |
 
-The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the same netlists; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. Figures in bold miss the specification or a row of the project's own. The high band at the slow corners is open: there the joining gate stays on about 3 ns while the slow transmission gate spreads the dump, so the restore begins near the crest and runs into the falling half, and the ring near threshold keeps firing after the load step. The changes tried there and their figures are in `doc/design_notes.rst`. The loop model's low band reads 1.6 dB high at ff_cold; its three attempts are there too. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
+The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the netlists before P was put on the ring's phase, and were not run again; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. Figures in bold miss the specification or a row of the project's own. Each driver now holds its pair's restore P off while the detector's phase copy of the ring is below its mean, in the high band: that ended ss_hot's 126 MHz oscillation after the load step and raised the high band at every corner, but the slow corners are still short of 6 dB, since S lasts about 3 ns there, and ss_cold still rings after the step with the band gate's slower ph. The changes tried there and their figures are in `doc/design_notes.rst` (Slow corners in the high band, Restore on the ring's phase). The loop model still restores from the end of S, and reads 2.1 dB low at ff_cold in the high band. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
 
 `make model` also runs studies too long for CI on the loop model at tt (`build/model/studies.txt`, from `model/studies.py`). The largest load that keeps 6 dB is 39.5 mA with two pairs in the high band and 16.7 mA with one pair in the low band, against 27.8 and 5.7 mA from the dump equation of `model/charge.py` alone. Loads from 0.1 to 1.5 times the specification's never ring the rail harder than passive, and a network resonant from 0.8 to 1.2 times the band centre keeps 3.9 dB or more (high band) and 6.2 dB or more (low band). One result misses, and stands in `signoff/pending`: with the load moved off the band's own resonance, the damper rings the rail harder than passive decap. On transistors at tt (the suppression deck with its `detune` parameter) that happens at 0.85 and 1.20 times the resonance in the low band (-1.83 and -1.78 dB) and at 1.20 times in the high band (-2.34 dB); the model finds the low band's misses within 0.8 dB, reads -3.61 dB at 0.80 times where the transistors never fire, and misses the high band's. A 250 MHz clock gated on 2 cycles in 5 gets only 0.1 dB of suppression in the high band. The false-trigger rate estimated from the detector's `.noise` (Rice's formula on the level path alone) is below 10^-3900 per second, an estimate and not a simulation.
 
@@ -62,7 +62,7 @@ The four core blocks are drawn with gdstk by one script each in `layout/`, and e
 | caulkrail_bias | 47.8 x 29.9 um | 115 fF | offset current into the detector, 9.4 to 10.6 uA | 10.30 to 10.45 uA |
 | caulkrail_delay | 55.6 x 57.6 um | 365 fF | det to fire at delay code 0, high band, 0.6 ns or less | 0.36 to 0.57 ns |
 | caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
-| caulkrail_detector | 183.9 x 191.7 um | 1,762 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.12 ns** |
+| caulkrail_detector | 183.9 x 191.3 um | 1,760 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.12 ns** |
 
 The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which ran about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y. The layout now places that resistor beside the phase inverters, keeps x and y a track apart and puts node_a on the high-pass capacitors' top plates, which brought the phase path a quarter of a nanosecond earlier; the buffer of the new phase output ph then took that back (det -0.20 ns ahead of the trough at tt, 1.34 ns on the schematic). In the whole circuit at tt with its layout key (signoff sim, high band), the drawn detector gave 5.56 dB, a first firing 1.08 ns late and, after the load step, a 135 MHz oscillation that never stopped, before the restore was put on the ring's phase. With P on the ring's phase and the phase path three times wider, the step settles at tt and ss_hot, but the low band gives 4.42 dB at tt and the high band 2.20 dB at ss_hot, so the whole-circuit benches stay on the detector's schematic (`doc/design_notes.rst`, XRfb beside the phase inverters, and Restore on the ring's phase). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 

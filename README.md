@@ -162,7 +162,7 @@ Four planted faults check the checks. Each is a patch that signoff applies to a 
 
 ## Run time
 
-CI on a clean clone (`.ci/run`, all of it, with an empty HOME) took 41 min 51 s on 8 cores, with rc 0: pytest 122 passed, `signoff/caulkrail.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending` (2248 s for its rows, 163 s for its three planted faults, all caught), caulkrail_bias (with its planted fault caught), caulkrail_delay and caulkrail_driver SIGNOFF PASS, caulkrail_detector SIGNOFF OPEN. One low-priority run of the model's studies shared one core for its first 40 minutes. The runs of the rows of `signoff/caulkrail.toml` add up to 262 CPU-minutes, of which `reconfig`, `en_latch` and the two step runs of the high band's code-0 row take about 86, so CI is now about 12 minutes over the 30 minutes that it is kept to; `en_latch` alone is two runs of about 18 minutes, which sets the tail. The times below are from that run, with eight simulations sharing the machine, so a run alone is faster; a run's time is the span of the files it wrote.
+The last clean-clone CI run (`.ci/run` with an empty HOME, on the commit with P on the ring's phase) did not pass: pytest passed 124 tests, but at ff_cold the low-band suppression and trough runs and the model bench ran past their 10 and 20 minute limits (4,178 s for the rows), while a `make bench` ran beside it on the same cores; the same runs took 419 and 459 s in the hand sign-off run. Their limits are now 20, 20 and 40 minutes, and no clean-clone run of that change has been timed. Bias, delay line and detector gave their verdicts as before (PASS, PASS, OPEN) and the four planted faults were caught. The table below is from the earlier clean-clone run of 41 min 51 s, before the phase input.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|

@@ -239,6 +239,18 @@ XRfb beside the phase inverters, x and y apart (drawn; still not in the loop)
    the wider phase path is not taken, since it buys no working loop for its
    97 uA.
 
+Drawing the phase output
+   Adding ph's buffer stacks moved the detector's band and three checks
+   failed in turn: a met3 vquiet exit 0.2 um from a vquiet strap's stack
+   (joined now in met3 when closer than a drop's spacing), a met1 notch
+   where a band pin met a quiet-capacitor strap's pad, and merged via3 cuts
+   where an exit fell on a strap. Moving the band (BAND_GAP 4.5 to 5.4 um)
+   cleared the last two; the driver's new stacks put an upper and a lower
+   pin's via pads 0.12 um apart, cleared by 0.1 um more between the channel's
+   halves. A clean-clone CI run with a make bench beside it on the same cores
+   timed out three ff_cold runs (suppression, trough, model); the limits of
+   those benches are now 20, 20 and 40 minutes.
+
 Delay line
 ----------
 

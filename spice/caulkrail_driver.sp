@@ -46,8 +46,8 @@ XMi1 phn ph vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMi2 phn ph vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first-stage copy on the P nfet gate (15 fF), so pn falls one gate after fire,
-* pn = not(fire.enl + sn + ph); the third series pfet is wider to keep the
-* pull-up's strength
+* pn = not(fire.enl + sn + ph); the pull-up's pfets are 3 um (2 um before the
+* phase input), to keep its strength with a third device in series
 XMb1 pn fire b1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMb2 b1 enl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMb3 pn sn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

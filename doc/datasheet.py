@@ -104,7 +104,7 @@ REGISTERS = [
         ("1", "sticky", "R/W1C", "Set by every caught fire. Write 1 to clear it"),
         ("7:2", "", "R", "Read as 0")]),
     ("0x4", "COUNT", "0x00", [
-        ("7:0", "count", "R, write clears", "Clock cycles with a caught fire, saturating at 255. Any write clears it")]),
+        ("7:0", "count", "R, write clears", "Clock cycles in which the synchronised fire catch is high, three for each isolated fire, saturating at 255. Any write clears it")]),
 ]
 
 DIAGRAM = """\
@@ -727,7 +727,10 @@ def write(args):
         f"{f' (signoff {version})' if version else ''}, simulated in ngspice with {netlist_text}. "
         f"Its verdict is {verdict}{f', so {VERDICTS[verdict]}' if verdict in VERDICTS else ''}. "
         "The margin is the distance inside the limit, negative where the figure misses. "
-        "A row judged at one corner only gives no figure at the others.")
+        "A row judged at one corner only gives no figure at the others. "
+        "These figures use the detector's schematic. With the drawn detector extracted, as the specification "
+        "requires, the high band misses 6 dB at tt as well, the joining gates land more than 0.8 ns after the "
+        "trough at tt, and after the load step the loop keeps oscillating at tt, ss_cold and ff_cold.")
     add("")
     summary = []
     for spec, row, entries, status in results:

@@ -613,6 +613,143 @@ Restore on the ring's phase
    path's own row reads 0.71, 1.02, 1.12 and 0.51 ns at tt, ss_hot, ss_cold
    and ff_cold (1,760 fF of wiring).
 
+   The committed drawn detector in the whole circuit with P on the ring's
+   phase (``signoff sim`` with the detector's layout key, the rest as
+   signoff/caulkrail.toml simulates it, shipped codes, high band unless
+   said): ``suppression`` 4.37 dB at tt, 1.18 dB at tt, 1.62 V, 125 C and
+   8.21 dB at tt, 1.98 V, -40 C, and 4.40 dB in the low band at ss,
+   1.98 V, 125 C; ``trough`` at tt 1.04 to 1.32 ns, the first firing the
+   latest; ``step`` 13, 0, 11 and 15 late firings at tt, ss_hot, ss_cold
+   and ff_cold. The whole-circuit rows therefore stay on the detector's
+   schematic, and ``layout`` stays open.
+
+Loop across the supply and temperature range (not met)
+   The codes are trimmed once at 27 C and 1.8 V, and the whole circuit had
+   been run only at the four sign-off corners. The rows
+   ``suppression_high_tt_hot_low_supply`` to
+   ``suppression_low_ff_hot_high_supply`` in signoff/caulkrail.toml now run
+   the suppression deck at every crossing of the supply and temperature
+   ranges on the tt and ff processes (ff at 1.98 V, -40 C is ff_cold
+   itself). Each figure below is one run of ``signoff sim
+   signoff/caulkrail.toml suppression --corner C --at vdd=V --at temp=T``
+   (C is tt, or ff_cold for ff, with that corner's passives), with the
+   detector and switches on the schematic and the bias, delay line and
+   drivers extracted. The shipped restore codes are 1 at tt and 0 at ff,
+   and the last two columns move that code by one step. The shipped
+   figures of the low band at 1.8 V, 27 C and of ff_cold come from the
+   sign-off run of the same netlists. All are in dB, and a bold figure
+   misses 6 dB.
+
+   ======= ======= ====== ==== ========== ============ ============
+   Process Supply  Temp.  Band Shipped    Restore one  Restore one
+                               codes      code weaker  code stronger
+   ======= ======= ====== ==== ========== ============ ============
+   tt      1.8 V   27 C   high 8.01       5.89         3.59
+   tt      1.62 V  125 C  high **4.59**   3.34         5.90
+   tt      1.98 V  -40 C  high **4.24**   9.02         4.84
+   tt      1.62 V  -40 C  high **5.83**   4.27         7.39
+   tt      1.98 V  125 C  high 8.23       6.70
+   ff      1.98 V  -40 C  high 9.93                    4.63
+   ff      1.62 V  125 C  high **4.82**                6.27
+   ff      1.62 V  -40 C  high 6.22
+   ff      1.98 V  125 C  high 7.97
+   tt      1.8 V   27 C   low  6.08                    6.48
+   tt      1.62 V  125 C  low  **5.60**   5.03         6.03
+   tt      1.98 V  -40 C  low  6.44
+   tt      1.62 V  -40 C  low  **5.88**                6.26
+   tt      1.98 V  125 C  low  6.81
+   ff      1.62 V  125 C  low  **5.37**                4.90
+   ff      1.62 V  -40 C  low  6.27
+   ff      1.98 V  125 C  low  **5.21**                5.09
+   ======= ======= ====== ==== ========== ============ ============
+
+   Two steps stronger, restore code 3 at tt gives 6.88 dB at 1.62 V, 125 C
+   and 3.71 dB at 1.8 V, 27 C in the high band, and code 2 at ff gives
+   7.38 dB (high) and 5.05 dB (low) at 1.62 V, 125 C. So the high band's
+   window in restore strength is about one code wide (a code is about 20 %
+   of the restore's conductance), and the code that the loop wants moves
+   with the supply and the temperature: 3 at 1.62 V, 125 C, 2 at 1.62 V,
+   -40 C, 1 at 1.8 V, 27 C and 0 at 1.98 V, -40 C on tt. No code trimmed
+   once holds both ends of that range.
+
+   The waveforms of the high band at tt (the same deck with the rail, fire,
+   ph, det and pair 0's gates and plates saved) show why. At 1.62 V, 125 C
+   the pairs fire on every period and the gates land 0.63 ns after the
+   trough of the rail's fundamental (1.06 ns at 1.8 V, 27 C). S lasts
+   3.05 ns against 2.22 ns, and P starts 0.44 ns later, as ph falls 0.42 ns
+   later, so the phase path and not S sets the restore's start. a0 is near
+   0.39 V at every dump in both runs, but at 1.62 V that leaves 0.42 V to
+   the half-supply point against 0.51 V, so each kick is about 18 %
+   smaller, and the fundamental stays at 51.8 mV against 35.0 mV. The
+   restore deck of ``benches/restore.py`` run at the crossings gives code 1
+   6.52 ns at 1.62 V, 125 C, 5.70 ns at 1.8 V, 27 C and 5.16 ns at 1.98 V,
+   -40 C, so the restore's own drift adds to the supply's. At 1.98 V, -40 C
+   the kick is too strong for the ring near threshold. The pairs fire on 7
+   of the last 10 periods, with the gates 0.05 to 1.19 ns after the
+   fundamental's trough and S from 1.62 to 2.55 ns. The fundamental is
+   34.0 mV, as low as at 27 C, but the sub-harmonic takes the rail's
+   peak-to-peak to 117.7 mV. The loop thus fails on both sides of a narrow
+   optimum, by too small a kick at the low supply and by skipped firings
+   at the high supply, because a pair's kick scales with vdd while the
+   load's current does not.
+
+   Three attempts in the high band, each run at the crossings above:
+
+   1. The restore's drift made smaller. P and its select devices twice as
+      wide and the poly lengthened for the same resistances (an exploratory
+      switch netlist) moved code 1 to 6.17 ns at 1.62 V, 125 C and 5.07 ns
+      at 1.98 V, -40 C against 5.49 ns at 27 C, 1.8 V. That gave 7.98 dB at
+      1.8 V, 27 C, 4.60 dB at 1.62 V, 125 C, 4.12 dB at 1.98 V, -40 C,
+      4.92 dB at ff, 1.62 V, 125 C and 10.06 dB at ff_cold, and 5.79 and
+      4.73 dB in the low band at 1.62 V, 125 C (tt, ff). Poly and MIM
+      carry most of the drift, and the loop needs a drift of the opposite
+      sign, so the change was not taken.
+   2. V_SW codes at tt. Code 4 gave 8.12 dB at 1.8 V, 27 C, 4.49 dB at
+      1.62 V, 125 C, 4.41 dB at 1.98 V, -40 C and 5.67 dB at 1.62 V, -40 C.
+      Code 3 gave 8.07 dB at 1.8 V, 27 C and 10.16 dB at 1.98 V, -40 C,
+      where V_SW is then about 23 mV. That is below the 30 mV that the trim
+      sets and leaves no room for the 3-sigma mismatch above the 18 mV
+      floor of ``vsw_min``, so it was not taken.
+   3. A second level tap for pair 1 (a study, not a product netlist). The
+      top level was given a second bias, detector and delay line, with the
+      detector at a fixed trim code, and pair 1's driver took its fire from
+      them, so that pair 1 restacks only above that code's V_SW, as the
+      plan's fixed floor near 33 mV would have it. With code 6 (about 34 mV
+      at tt) and the shipped codes it gave 7.90 dB at 1.8 V, 27 C and
+      7.03 dB at 1.98 V, -40 C, so the skipped firings went. But 1.62 V,
+      125 C still needs a stronger restore, and restore code 2 then gave
+      5.91, 5.86 and 3.79 dB at 1.8 V, 27 C, 1.62 V, 125 C and 1.98 V,
+      -40 C. With code 7 (about 38 mV) restore code 2 gave 5.95, 5.76 and
+      3.89 dB and restore code 3 gave 3.83, 4.69 and 5.31 dB. The second
+      detector alone would also take the quiescent current past 400 uA.
+
+   The high band's crossings stay open in signoff/pending. A mend needs a
+   kick that holds over the supply, for which the restore's charge per
+   cycle must stop scaling with vdd, and the second pair's floor on top of
+   it. Neither is built.
+
+   In the low band the one pair fires on every other period at 1.8 V,
+   27 C, and the crossings keep that pattern. At 1.62 V, 125 C on tt, V_SW
+   is 35.9 mV, the highest of the four supply and temperature corners of
+   ``vsw`` (31.1 to 35.9 mV in the low band). At ff, 1.62 V, 125 C the pair
+   fires every period but alternates between 5.2 and 3.0 ns S pulses,
+   landing 0.5 to 1.2 ns before and 1.6 to 2.1 ns after the fundamental's
+   trough. Three attempts, each left out because it worsens another listed
+   miss by more than a tenth of a decibel or misses the trim target:
+
+   1. A stronger restore. One code stronger gave 6.03 dB (tt, 1.62 V,
+      125 C) and 6.26 dB (tt, 1.62 V, -40 C), but 4.90 dB (ff, 1.62 V,
+      125 C) and 5.09 dB (ff, 1.98 V, 125 C), against 5.37 and 5.21 dB.
+   2. A later delay code. Codes 0, 2 and 3 at tt gave 5.30, 5.77 and
+      5.89 dB at 1.62 V, 125 C (code 1 is shipped), and codes 3 and 4 at
+      ff gave 4.69 and 4.51 dB there (code 2 is shipped).
+   3. V_SW code 4 at both processes. It gave 5.58 and 5.93 dB at tt (1.62 V
+      at 125 and -40 C) and 5.92 and 5.42 dB at ff (1.62 V, 125 C and
+      1.98 V, 125 C), but at ff it puts V_SW at 26.3 mV at 27 C, 1.8 V,
+      off the 30 mV that the trim aims at by more than half a step.
+
+   The low band's crossings stay open with their figures.
+
 Low band at tt
    The low band at tt fired on every other cycle and gave 5.91 dB (fixed
    restore). Two pairs in the low band gave 5.47 dB, one V_SW code lower gave

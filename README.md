@@ -17,7 +17,7 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
 
 ## Results at every corner
 
-Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (run by hand on the committed netlists, before the CI run of the same commit), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin.
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (run by hand on the committed netlists, before the CI run of the same commit), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin. These figures use the detector's schematic. With the drawn detector extracted, as the specification requires, the high band misses 6 dB at tt as well, the joining gates land more than 0.8 ns after the trough at tt, and after the load step the loop keeps oscillating at tt, ss_cold and ff_cold (`signoff/pending`, `layout`).
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -45,6 +45,18 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (run 
 
 The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the netlists before P was put on the ring's phase, and were not run again; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. Figures in bold miss the specification or a row of the project's own. Each driver now holds its pair's restore P off while the detector's phase copy of the ring is below its mean, in the high band: that ended ss_hot's 126 MHz oscillation after the load step and raised the high band at every corner, but the slow corners are still short of 6 dB, since S lasts about 3 ns there, and ss_cold still rings after the step with the band gate's slower ph. The changes tried there and their figures are in `doc/design_notes.rst` (Slow corners in the high band, Restore on the ring's phase). The loop model still restores from the end of S, and reads 2.1 dB low at ff_cold in the high band. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
 
+The codes are trimmed once at 27 C and 1.8 V, and the suppression rows also run at the other crossings of the supply and temperature ranges on the tt and ff processes, each with the passives of its process's corner (`suppression_high_tt_hot_low_supply` and the rows after it). The loop keeps 6 dB in 6 of those 14 cases. Its window in restore strength is about one restore code wide, while a pair's kick scales with vdd and the code that the loop wants moves from 3 at 1.62 V, 125 C to 0 at 1.98 V, -40 C on tt, so no code trimmed once holds the whole range (`doc/design_notes.rst`, Loop across the supply and temperature range). The figures are from `signoff sim` runs of the suppression deck on the same netlists.
+
+| Process | Supply | Temperature | High band | Low band |
+|---|---|---|---|---|
+| tt | 1.62 V | 125 C | **4.59 dB** | **5.60 dB** |
+| tt | 1.98 V | -40 C | **4.24 dB** | 6.44 dB |
+| tt | 1.62 V | -40 C | **5.83 dB** | **5.88 dB** |
+| tt | 1.98 V | 125 C | 8.23 dB | 6.81 dB |
+| ff | 1.62 V | 125 C | **4.82 dB** | **5.37 dB** |
+| ff | 1.62 V | -40 C | 6.22 dB | 6.27 dB |
+| ff | 1.98 V | 125 C | 7.97 dB | **5.21 dB** |
+
 `make model` also runs studies too long for CI on the loop model at tt (`build/model/studies.txt`, from `model/studies.py`). The largest load that keeps 6 dB is 39.5 mA with two pairs in the high band and 16.7 mA with one pair in the low band, against 27.8 and 5.7 mA from the dump equation of `model/charge.py` alone. Loads from 0.1 to 1.5 times the specification's never ring the rail harder than passive, and a network resonant from 0.8 to 1.2 times the band centre keeps 3.9 dB or more (high band) and 6.2 dB or more (low band). One result misses, and stands in `signoff/pending`: with the load moved off the band's own resonance, the damper rings the rail harder than passive decap. On transistors at tt (the suppression deck with its `detune` parameter) that happens at 0.85 and 1.20 times the resonance in the low band (-1.83 and -1.78 dB) and at 1.20 times in the high band (-2.34 dB); the model finds the low band's misses within 0.8 dB, reads -3.61 dB at 0.80 times where the transistors never fire, and misses the high band's. A 250 MHz clock gated on 2 cycles in 5 gets only 0.1 dB of suppression in the high band. The false-trigger rate estimated from the detector's `.noise` (Rice's formula on the level path alone) is below 10^-3900 per second, an estimate and not a simulation.
 
 ![High band at tt](doc/suppression_high_tt.png)
@@ -64,7 +76,7 @@ The four core blocks are drawn with gdstk by one script each in `layout/`, and e
 | caulkrail_driver | 47.1 x 36.4 um | 332 fF | fire to both joining gates at 90 %, 0.5 ns or less | 0.24 to 0.46 ns |
 | caulkrail_detector | 183.9 x 191.3 um | 1,760 fF | level crossing to det, high band, 1.0 ns or less | **0.51 to 1.12 ns** |
 
-The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which ran about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y. The layout now places that resistor beside the phase inverters, keeps x and y a track apart and puts node_a on the high-pass capacitors' top plates, which brought the phase path a quarter of a nanosecond earlier; the buffer of the new phase output ph then took that back (det -0.20 ns ahead of the trough at tt, 1.34 ns on the schematic). In the whole circuit at tt with its layout key (signoff sim, high band), the drawn detector gave 5.56 dB, a first firing 1.08 ns late and, after the load step, a 135 MHz oscillation that never stopped, before the restore was put on the ring's phase. With P on the ring's phase and the phase path three times wider, the step settles at tt and ss_hot, but the low band gives 4.42 dB at tt and the high band 2.20 dB at ss_hot, so the whole-circuit benches stay on the detector's schematic (`doc/design_notes.rst`, XRfb beside the phase inverters, and Restore on the ring's phase). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
+The extracted bias, delay line and drivers are what every whole-circuit bench simulates. The detector is not yet. A resized detector (wider phase inverters, a band-switched coupling capacitor whose lead takes back the wiring's lag) was drawn, extracted and put through the whole sign-off run: its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, because the phase path's edges couple into the first and gain stages, and with that lag the loop rang on its own at 134 MHz after the load step at every corner. Runs with parts of its wiring taken out of the extraction showed that the loop stops ringing only without the 55 fF on the first stage's output and the comparator and buffer after it, so the level path's delay to det, the detector's own row, is the fix to make first. That design was not taken, and the whole-circuit rows are judged on the committed detector's schematic (`doc/design_notes.rst`, `signoff/pending`). On the committed detector, runs of its extraction with single parts of its capacitance taken out put about 1 ns of its phase path's 1.6 ns lag on s1, which ran about 45 um to the phase inverter's feedback resistor beside z, and 0.11 ns of its level path's 0.39 ns on the coupling between x and y. The layout now places that resistor beside the phase inverters, keeps x and y a track apart and puts node_a on the high-pass capacitors' top plates, which brought the phase path a quarter of a nanosecond earlier; the buffer of the new phase output ph then took that back (det -0.20 ns ahead of the trough at tt, 1.34 ns on the schematic). In the whole circuit with its layout key (signoff sim, the rest as `signoff/caulkrail.toml` simulates it), the committed drawn detector gives 4.37 dB in the high band at tt, joining gates 1.04 to 1.32 ns after the trough at tt, and after the load step 13, 11 and 15 late firings at tt, ss_cold and ff_cold (none at ss_hot), so the whole-circuit benches stay on the detector's schematic (`doc/design_notes.rst`, XRfb beside the phase inverters, and Restore on the ring's phase). Most of the detector's area is the quiet supply's 240 pF MOS capacitor, and the core comes to about 45,000 um2 against a plan of 200 x 200 um.
 
 ![Bias layout](doc/layout_caulkrail_bias.png)
 
@@ -120,7 +132,7 @@ The three trim procedures run at 27 C and 1.8 V with mismatch off, through `sign
 
 Use en = 011 in the high band and en = 001 in the low band. The damper must not deliver more charge per cycle than the load takes, and with the specification's loads (32 mA and 5.3 mA peak) these settings give the most suppression. The third pair is a reserve for heavier loads. Trim once at 27 C and 1.8 V for each process corner. The codes that the trim procedures select are in `benches/trim_code.inc` (V_SW: 5 at tt, 4 at ss, 5 at ff), `benches/dtrim_code.inc` (delay: 1, 0 and 2) and `benches/rtrim_code.inc` (restore: 1, 3 and 0), and every whole-circuit bench uses the codes of its own process corner. Change band or any code only with en = 000; the control logic does this by itself. Note that at V_SW codes 0 and 1 the high band with two pairs can keep firing after a load step (see `signoff/pending`). Note also that an en change arriving 0.12 to 0.56 ns before a fire edge can cut that S pulse short or start it late, and when en falls S can overlap P for up to 0.15 ns (`en_latch`, listed in `signoff/pending`); the control logic's en writes are not timed against fire, so such a pulse can happen once at each setting change.
 
-The control logic `caulkrail_ctrl` (`rtl/caulkrail_ctrl.sv`, synthesisable SystemVerilog) holds en, band and the three trim codes behind a small APB-style port (`clk`, `rst_n`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`) and drives the analog pins of the same names. Its registers are CTRL (0x0: en in bits 2:0, band in bit 3, reset 0x08), TRIM (0x1: trim in 2:0, dtrim in 6:4, reset 0x04), RTRIM (0x2: rtrim in 1:0), STATUS (0x3: busy in bit 0, a sticky fire flag in bit 1, write 1 to clear) and COUNT (0x4: clock cycles with a caught fire, saturating at 255, any write clears). A write that changes band or a trim code drives en to 000, waits a fixed 20 cycles (200 ns at 100 MHz, longer than a low-band period, the 41 ns hold delay and the restore), applies the setting, waits 20 cycles more and drives en again. It never waits for fire to stay low, since a clock-locked load can keep fire pulsing for ever. Write band and en together in one CTRL write. fire is caught by a flop that fire sets asynchronously, so a 2.5 ns pulse between clock edges is never lost, and a two-flop synchroniser feeds the flag and the count; the flag also records fires while en = 000. rst_n must be held low across one rising edge of clk. `doc/datasheet.md` has the full register table.
+The control logic `caulkrail_ctrl` (`rtl/caulkrail_ctrl.sv`, synthesisable SystemVerilog) holds en, band and the three trim codes behind a small APB-style port (`clk`, `rst_n`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`) and drives the analog pins of the same names. Its registers are CTRL (0x0: en in bits 2:0, band in bit 3, reset 0x08), TRIM (0x1: trim in 2:0, dtrim in 6:4, reset 0x04), RTRIM (0x2: rtrim in 1:0), STATUS (0x3: busy in bit 0, a sticky fire flag in bit 1, write 1 to clear) and COUNT (0x4: clock cycles in which the synchronised fire catch is high, three for each isolated fire, saturating at 255; any write clears it). A write that changes band or a trim code drives en to 000, waits a fixed 20 cycles (200 ns at 100 MHz, longer than a low-band period, the 41 ns hold delay and the restore), applies the setting, waits 20 cycles more and drives en again. It never waits for fire to stay low, since a clock-locked load can keep fire pulsing for ever. Write band and en together in one CTRL write. fire is caught by a flop that fire sets asynchronously, so a 2.5 ns pulse between clock edges is never lost, and a two-flop synchroniser feeds the flag and the count; the flag also records fires while en = 000. rst_n must be held low across one rising edge of clk. `doc/datasheet.md` has the full register table.
 
 The detector has two paths. The level path band-passes the rail, with a high-pass at the band's resonance and low-pass poles from the rail filter and the first stage, and a trimmed offset current at the input of a resistive-feedback inverter sets V_SW, so a matched inverter trips when the rail droops past V_SW. The phase path AC-couples a copy of the rail into a self-biased inverter and two matched stages, whose zero crossing leads the trough by about 1.3 ns at tt (high band) at any ring amplitude. det rises when both agree, so a large ring is timed on its phase and a small one on its level. The delay line passes det through two current-starved stages whose load is set by band and by the delay trim. Each driver joins its pair through an lvt transmission gate in S, restores through P, a poly resistor set by the restore trim, and closes the 5 ohm hold H only after about 41 ns without a firing, so a pair that fires every cycle restores through P alone. The detector also brings out ph, a copy of its phase path that is high while the lagged ring is below its mean, and each driver holds P off while ph is high, so the restore draws its charge on the ring's rising half and around its crest instead of deepening the next droop. On a quiet rail ph rests low and P restores freely.
 

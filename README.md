@@ -17,7 +17,7 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
 
 ## Results at every corner
 
-Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (run by hand on the committed netlists, before the CI run of the same commit), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin. These figures use the detector's schematic. With the drawn detector extracted, as the specification requires, the high band misses 6 dB at tt as well, the joining gates land more than 0.8 ns after the trough at tt, and after the load step the loop keeps oscillating at tt, ss_cold and ff_cold (`signoff/pending`, `layout`).
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (the clean-clone CI run described under Run time, on the committed netlists), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin. These figures use the detector's schematic. With the drawn detector extracted, as the specification requires, the high band misses 6 dB at tt as well, the joining gates land more than 0.8 ns after the trough at tt, and after the load step the loop keeps oscillating at tt, ss_cold and ff_cold (`signoff/pending`, `layout`).
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (run 
 
 The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the netlists before P was put on the ring's phase, and were not run again; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. Figures in bold miss the specification or a row of the project's own. Each driver now holds its pair's restore P off while the detector's phase copy of the ring is below its mean, in the high band: that ended ss_hot's 126 MHz oscillation after the load step and raised the high band at every corner, but the slow corners are still short of 6 dB, since S lasts about 3 ns there, and ss_cold still rings after the step with the band gate's slower ph. The changes tried there and their figures are in `doc/design_notes.rst` (Slow corners in the high band, Restore on the ring's phase). The loop model still restores from the end of S, and reads 2.1 dB low at ff_cold in the high band. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
 
-The codes are trimmed once at 27 C and 1.8 V, and the suppression rows also run at the other crossings of the supply and temperature ranges on the tt and ff processes, each with the passives of its process's corner (`suppression_high_tt_hot_low_supply` and the rows after it). The loop keeps 6 dB in 6 of those 14 cases. Its window in restore strength is about one restore code wide, while a pair's kick scales with vdd and the code that the loop wants moves from 3 at 1.62 V, 125 C to 0 at 1.98 V, -40 C on tt, so no code trimmed once holds the whole range (`doc/design_notes.rst`, Loop across the supply and temperature range). The figures are from `signoff sim` runs of the suppression deck on the same netlists.
+The codes are trimmed once at 27 C and 1.8 V, and the suppression rows also run at the other crossings of the supply and temperature ranges on the tt and ff processes, each with the passives of its process's corner (`suppression_high_tt_hot_low_supply` and the rows after it). The loop keeps 6 dB in 6 of those 14 cases. Its window in restore strength is about one restore code wide, while a pair's kick scales with vdd and the code that the loop wants moves from 3 at 1.62 V, 125 C to 0 at 1.98 V, -40 C on tt, so no code trimmed once holds the whole range (`doc/design_notes.rst`, Loop across the supply and temperature range). The figures are from the same sign-off run.
 
 | Process | Supply | Temperature | High band | Low band |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ make bench BAND=high CORNER=tt     # whole circuit on the rail network, prints t
 make test                          # draws the layout, runs the tests, then signoff run on each configuration
 ```
 
-`make bench` takes `BAND=high|low`, `CORNER=tt|ss_hot|ss_cold|ff_cold` and optionally `TEMP=` in degrees C. It runs the suppression deck through `signoff sim`, which leaves the deck, log and waveforms in `build/signoff/caulkrail.sim.suppression/spec/suppression/CORNER_band_B/`, and writes a plot of the switched and held-passive rails to `build/bench/suppression_BAND_CORNER.png`. It draws the blocks that have a layout first, since the sign-off configuration simulates their extraction. Every target first installs the Python packages of `requirements.txt` into `build/venv`.
+`make bench` takes `BAND=high|low`, `CORNER=tt|ss_hot|ss_cold|ff_cold` and optionally `TEMP=` in degrees C. It runs the suppression deck through `signoff sim` (at tt and ff_cold also at that band's crossings of the supply and temperature ranges, whose figures it prints but does not plot), which leaves the deck, log and waveforms in `build/signoff/caulkrail.sim.suppression/spec/suppression/CORNER_band_B/`, and writes a plot of the switched and held-passive rails to `build/bench/suppression_BAND_CORNER.png`. It draws the blocks that have a layout first, since the sign-off configuration simulates their extraction. Every target first installs the Python packages of `requirements.txt` into `build/venv`.
 
 | Target | What it does |
 |---|---|
@@ -174,7 +174,7 @@ Four planted faults check the checks. Each is a patch that signoff applies to a 
 
 ## Run time
 
-The last clean-clone CI run (`.ci/run` with an empty HOME, on the commit with P on the ring's phase) did not pass: pytest passed 124 tests, but at ff_cold the low-band suppression and trough runs and the model bench ran past their 10 and 20 minute limits (4,178 s for the rows), while a `make bench` ran beside it on the same cores; the same runs took 419 and 459 s in the hand sign-off run. Their limits are now 20, 20 and 40 minutes, and no clean-clone run of that change has been timed. Bias, delay line and detector gave their verdicts as before (PASS, PASS, OPEN) and the four planted faults were caught. The table below is from the earlier clean-clone run of 41 min 51 s, before the phase input.
+The last clean-clone CI run (`.ci/run` with an empty HOME and no `../shared` beside it, after `make bench BAND=high CORNER=tt` on another clean clone, on the commit that added the crossing rows) took 67 min 40 s on 8 cores and passed: pytest passed 124 tests, `signoff/caulkrail.toml` and `caulkrail_detector.toml` ended SIGNOFF OPEN with every failing item on the pending list, bias, delay line and driver ended SIGNOFF PASS, and the four planted faults were caught. `make bench` took 5 min 34 s, since at tt it also runs the four crossing rows of the high band. The table below is from an earlier clean-clone run of 41 min 51 s, before the phase input and the crossing rows.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|

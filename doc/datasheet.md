@@ -88,7 +88,7 @@ CTRL, TRIM and RTRIM read back the values written. A write that changes band or 
 | 0x3 | STATUS | 0x00 | 0 | `busy` | R | 1 while a setting change is under way |
 |  |  |  | 1 | `sticky` | R/W1C | Set by every caught fire. Write 1 to clear it |
 |  |  |  | 7:2 |  | R | Read as 0 |
-| 0x4 | COUNT | 0x00 | 7:0 | `count` | R, write clears | Clock cycles with a caught fire, saturating at 255. Any write clears it |
+| 0x4 | COUNT | 0x00 | 7:0 | `count` | R, write clears | Clock cycles in which the synchronised fire catch is high, three for each isolated fire, saturating at 255. Any write clears it |
 
 ## Recommended operating settings
 
@@ -107,7 +107,7 @@ Trim each part once at 27 C and 1.8 V. The trim procedures choose the codes for 
 |---|---|---|---|---|
 | tt | tt | 5 | 1 | 1 |
 | ss | ss_hot | 4 | 0 | 3 |
-| ff | ff_cold | 5 | 3 | 0 |
+| ff | ff_cold | 5 | 2 | 0 |
 
 - V_SW code: Each code is the one the trim procedure selects at 27 C and 1.8 V with mismatch off, from the middle-code V_SW and one check run.
 - delay code: Each code puts the joining gates nearest the target before the trough of the full band-centre ring at 27 C and 1.8 V, high band, mismatch off.
@@ -117,109 +117,137 @@ V_SW moves about 3.4 mV a code at tt (V_SW curve below). Change band or any code
 
 ## Results at every corner
 
-Every figure in this section comes from the sign-off run of `signoff/caulkrail.toml` whose report is dated 2026-12-22 22:51 UTC (signoff 1.6c), simulated in ngspice with caulkrail_bias, caulkrail_delay and caulkrail_driver extracted from their layouts and caulkrail_detector and caulkrail_switch on the schematic. Its verdict is OPEN, so every item that failed stands in signoff/pending. The margin is the distance inside the limit, negative where the figure misses. A row judged at one corner only gives no figure at the others.
+Every figure in this section comes from the sign-off run of `signoff/caulkrail.toml` whose report is dated 2026-12-23 22:37 UTC (signoff 1.6c), simulated in ngspice with caulkrail_bias, caulkrail_delay and caulkrail_driver extracted from their layouts and caulkrail_detector and caulkrail_switch on the schematic. Its verdict is OPEN, so every item that failed stands in signoff/pending. The margin is the distance inside the limit, negative where the figure misses. A row judged at one corner only gives no figure at the others. These figures use the detector's schematic. With the drawn detector extracted, as the specification requires, the high band misses 6 dB at tt as well, the joining gates land more than 0.8 ns after the trough at tt, and after the load step the loop keeps oscillating at tt, ss_cold and ff_cold.
 
 | Row | Description | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| `function_typical` | Resonant noise cut in both bands at the typical corner | at least 6 | 6.05 dB | tt band=0 | +0.0507 dB | met on the schematic |
-| `suppression_high` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz) | at least 6 | 3.85 dB | ss_hot band=1 | -2.15 dB | **unmet**, missed on the schematic, best 7.45 dB at ff_cold band=1 |
-| `suppression_low` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz) | at least 6 | 6.05 dB | tt band=0 | +0.0507 dB | met on the schematic |
-| `suppression_typical_stretch` | Resonant noise cut in both bands at the typical corner (stretch) | at least 9 | 6.05 dB | tt band=0 | -2.95 dB | **unmet**, missed on the schematic (stretch), best 6.85 dB at tt band=1 |
-| `vsw_max` | Trimmed V_SW, highest over supply, temperature and both bands | at least 18, at most 42 | 36.3 mV | tt | +5.70 mV | met on the schematic |
+| `function_typical` | Resonant noise cut in both bands at the typical corner | at least 6 | 6.08 dB | tt band=0 | +0.0778 dB | met on the schematic |
+| `suppression_high` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz) | at least 6 | 4.31 dB | ss_hot band=1 | -1.69 dB | **unmet**, missed on the schematic, best 9.93 dB at ff_cold band=1 |
+| `suppression_low` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz) | at least 6 | 6.08 dB | tt band=0 | +0.0778 dB | met on the schematic |
+| `suppression_typical_stretch` | Resonant noise cut in both bands at the typical corner (stretch) | at least 9 | 6.08 dB | tt band=0 | -2.92 dB | **unmet**, missed on the schematic (stretch), best 8.01 dB at tt band=1 |
+| `vsw_max` | Trimmed V_SW, highest over supply, temperature and both bands | at least 18, at most 42 | 35.9 mV | tt | +6.10 mV | met on the schematic |
 | `vsw_min` | Trimmed V_SW, lowest over supply, temperature and both bands | at least 18, at most 42 | 27.5 mV | ss_hot | +9.50 mV | met on the schematic |
-| `vsw_max_mismatch` | Trimmed V_SW, highest over supply, temperature and both bands, mean and 3 sigma of mismatch | at least 18, at most 42 | 40.6 mV | tt, 3sigma of 16 samples | +1.37 mV | met on the schematic |
-| `vsw_min_mismatch` | Trimmed V_SW, lowest over supply, temperature and both bands, mean and 3 sigma of mismatch | at least 18, at most 42 | 25.0 mV | tt, 3sigma of 16 samples | +7.01 mV | met on the schematic |
+| `vsw_max_mismatch` | Trimmed V_SW, highest over supply, temperature and both bands, mean and 3 sigma of mismatch | at least 18, at most 42 | 40.7 mV | tt, 3sigma of 16 samples | +1.26 mV | met on the schematic |
+| `vsw_min_mismatch` | Trimmed V_SW, lowest over supply, temperature and both bands, mean and 3 sigma of mismatch | at least 18, at most 42 | 25.0 mV | tt, 3sigma of 16 samples | +7.02 mV | met on the schematic |
 | `vsw_untrimmed` | Untrimmed V_SW at the middle code, 27 C and 1.8 V, high band (reported) | no limit | 27.9 mV | tt | – | measured on the schematic (stretch) |
 | `vsw_untrimmed_mismatch` | Untrimmed V_SW spread, mean and 3 sigma of mismatch (reported) | no limit | 23.8 mV | tt, 3sigma of 16 samples | – | measured on the schematic (stretch) |
-| `charge_boost` | Charge per droop over 2 C_d dV at dV = 50 mV from full charge | at least 5 | 7.57 x | ss_cold | +2.57 x | met on the schematic |
-| `trough_timing` | Switch gates at 90% against the rail trough, high-band resonance | at least -0.8, at most 0.8 | 0.520 ns | ss_hot | +0.280 ns | met on the schematic |
+| `charge_boost` | Charge per droop over 2 C_d dV at dV = 50 mV from full charge | at least 5 | 7.56 x | ss_cold | +2.56 x | met on the schematic |
+| `trough_timing` | Switch gates at 90% against the rail trough, high-band resonance | at least -0.8, at most 0.8 | 0.833 ns | ss_cold | -0.0332 ns | **unmet**, missed on the schematic, best 0.117 ns at ff_cold |
 | `false_trigger_high` | Switch events in 200 ns of a 1 GHz, 60 mV-peak sine on a quiet rail, high band | at most 0 | 0 | tt band=1 | +0 | met on the schematic |
 | `false_trigger_low` | Switch events in 200 ns of a 1 GHz, 60 mV-peak sine on a quiet rail, low band | at most 0 | 0 | tt band=0 | +0 | met on the schematic |
-| `quiescent` | Quiescent current on a quiet rail, reference current included | at most 400 | 217 uA | tt | +183 uA | met on the schematic |
+| `quiescent` | Quiescent current on a quiet rail, reference current included | at most 400 | 221 uA | tt | +179 uA | met on the schematic |
 | `detector_stability` | Phase margin of the resistive-feedback inverter loop | at least 60 | 95.7 deg | ss_cold | +35.7 deg | met |
 | `loop_settling_high` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, high band | at most 0 | 13 | ss_cold band=1 | -13 | **unmet**, missed on the schematic, best 0 at ff_cold band=1 |
 | `loop_settling_low` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, low band | at most 0 | 0 | tt band=0 | +0 | met on the schematic |
-| `step_ringing_stretch` | Second-cycle ringing after a 60 mA, 1 ns load step, passive over switched, high band (stretch) | at least 6 | -10.7 dB | ss_cold band=1 | -16.7 dB | **unmet**, missed on the schematic (stretch), best -6.01 dB at ff_cold band=1 |
-| `startup` | End of a 1 us supply ramp to every bias settled and the detector quiet | at most 2000 | 74.4 ns | ss_hot | +1926 ns | met on the schematic |
-| `model_agreement_high` | Model suppression minus transistor suppression, high band | at least -1.5, at most 1.5 | 1.42 dB | ff_cold | +0.0772 dB | met on the schematic (model) |
-| `model_agreement_low` | Model suppression minus transistor suppression, low band | at least -1.5, at most 1.5 | 1.62 dB | ff_cold | -0.120 dB | **unmet**, missed on the schematic (model), best 0.150 dB at ss_hot |
+| `step_ringing_stretch` | Second-cycle ringing after a 60 mA, 1 ns load step, passive over switched, high band (stretch) | at least 6 | -9.85 dB | ss_cold band=1 | -15.9 dB | **unmet**, missed on the schematic (stretch), best 1.97 dB at ff_cold band=1 |
+| `startup` | End of a 1 us supply ramp to every bias settled and the detector quiet | at most 2000 | 78.0 ns | ss_hot | +1922 ns | met on the schematic |
+| `model_agreement_high` | Model suppression minus transistor suppression, high band | at least -1.5, at most 1.5 | -2.10 dB | ff_cold | -0.601 dB | **unmet**, missed on the schematic (model), best -0.0444 dB at ss_cold |
+| `model_agreement_low` | Model suppression minus transistor suppression, low band | at least -1.5, at most 1.5 | 0.822 dB | tt | +0.678 dB | met on the schematic (model) |
 | `logic_bench` | Self-checking bench of the control logic against its reference model | at most 0 | 0 | tt | +0 | met |
 | `logic_reset` | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | +0 | met |
 | `flow_routing` | Routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 | tt | +0 | met |
 | `flow_setup_slack` | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 0.893 ns | tt | +0.893 ns | met |
 | `flow_hold_slack` | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.146 ns | tt | +0.146 ns | met |
-| `en_write_cut` | S pulses of pair 1 ended early when en goes from 011 to 001 at ten phases of the firing period, high band | at most 0 | 0 | tt phase=0 | +0 | met on the schematic |
+| `en_write_cut` | S pulses of pair 1 ended early when en goes from 011 to 001 at ten phases of the firing period, high band | at most 0 | 1 | tt phase=2 | -1 | **unmet**, missed on the schematic, best 0 at tt phase=9 |
 | `en_write_overlap` | Time S is on together with P or H in pairs 0 and 1, gates at half swing, across the same en write | at most 0 | 0 ns | tt phase=0 | +0 ns | met on the schematic |
-| `reconfig_drain` | First wait's 200 ns less the time from the last firing to every pair held in H and restored, en cleared as that firing begins | at least 10 | 127 ns | ss_hot change=1 | +117 ns | met on the schematic |
-| `reconfig_threshold` | Level path's threshold when en returns, referred to the rail at the new band centre, against the twin that held the new setting | at least -1.7, at most 1.7 | 0.0433 mV | ss_hot change=0 | +1.66 mV | met on the schematic |
-| `reconfig_vbn` | Delay line's footer bias vbn when en returns, against the twin | at least -5, at most 5 | 0.105 mV | ss_hot change=0 | +4.90 mV | met on the schematic |
-| `reconfig_vbp` | Delay line's header bias vbp when en returns, against the twin | at least -5, at most 5 | -0.634 mV | ss_hot change=0 | +4.37 mV | met on the schematic |
-| `reconfig_resume` | Firings in the ten periods after en returns on the ringing rail | at least 1 | 10 | ss_hot change=0 | +9 | met on the schematic |
-| `en_latch_cut` | S pulses more than 0.1 ns shorter than a full one when en falls or rises from 800 ps before to 300 ps after fire's rising edge (20 ps steps) or elsewhere in the 100 MHz period (1 ns steps) | at most 0 | 17 | ss_hot en_rise=0 | -17 | **unmet**, missed on the schematic, best 13 at ss_hot en_rise=1 |
+| `reconfig_drain` | First wait's 200 ns less the time from the last firing to every pair held in H and restored, en cleared as that firing begins | at least 10 | 123 ns | ss_hot change=0 | +113 ns | met on the schematic |
+| `reconfig_threshold` | Level path's threshold when en returns, referred to the rail at the new band centre, against the twin that held the new setting | at least -1.7, at most 1.7 | 0.0425 mV | ss_hot change=0 | +1.66 mV | met on the schematic |
+| `reconfig_vbn` | Delay line's footer bias vbn when en returns, against the twin | at least -5, at most 5 | 0.102 mV | ss_hot change=0 | +4.90 mV | met on the schematic |
+| `reconfig_vbp` | Delay line's header bias vbp when en returns, against the twin | at least -5, at most 5 | -0.627 mV | ss_hot change=0 | +4.37 mV | met on the schematic |
+| `reconfig_resume` | Firings in the ten periods after en returns on the ringing rail | at least 1 | 6 | ss_hot change=1 | +5 | met on the schematic |
+| `en_latch_cut` | S pulses more than 0.1 ns shorter than a full one when en falls or rises from 800 ps before to 300 ps after fire's rising edge (20 ps steps) or elsewhere in the 100 MHz period (1 ns steps) | at most 0 | 18 | ss_hot en_rise=0 | -18 | **unmet**, missed on the schematic, best 13 at ss_hot en_rise=1 |
 | `en_latch_runt` | S gate excursions past 10 % of the swing that never reach half swing, across the same en steps | at most 0 | 0 | ss_hot en_rise=0 | +0 | met on the schematic |
-| `en_latch_overlap` | Time S is on together with P or H, gates at half swing, summed over the same en steps | at most 0 | 0.465 ns | ss_hot en_rise=0 | -0.465 ns | **unmet**, missed on the schematic, best 0 ns at ss_hot en_rise=1 |
+| `en_latch_overlap` | Time S is on together with P or H, gates at half swing, summed over the same en steps | at most 0 | 0.550 ns | ss_hot en_rise=0 | -0.550 ns | **unmet**, missed on the schematic, best 0.0350 ns at ss_hot en_rise=1 |
 | `loop_settling_low_code0` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, low band, trim code 0 (the lowest V_SW) | at most 0 | 0 | tt band=0 trim_fixed=0 | +0 | met on the schematic |
-| `loop_settling_high_code0` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, high band, trim code 0 (the lowest V_SW) | at most 0 | 16 | ff_cold band=1 trim_fixed=0 | -16 | **unmet**, missed on the schematic, best 15 at tt band=1 trim_fixed=0 |
-| `suppression_null` | Suppression deck with fire held low on both networks | at least -0.1, at most 0.1 | 0.000499 dB | tt band=1 fire_off=1 | +0.0995 dB | met on the schematic |
+| `loop_settling_high_code0` | Switch events 15 to 25 cycles after a 60 mA, 1 ns load step, high band, trim code 0 (the lowest V_SW) | at most 0 | 18 | ff_cold band=1 trim_fixed=0 | -18 | **unmet**, missed on the schematic, best 15 at tt band=1 trim_fixed=0 |
+| `suppression_null` | Suppression deck with fire held low on both networks | at least -0.1, at most 0.1 | 0.00062 dB | tt band=1 fire_off=1 | +0.0994 dB | met on the schematic |
+| `suppression_high_tt_hot_low_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), tt transistors at 1.62 V and 125 C | at least 6 | 4.59 dB | tt band=1 temp=125 vdd=1.62 | -1.41 dB | **unmet**, missed on the schematic, best 4.59 dB at tt band=1 temp=125 vdd=1.62 |
+| `suppression_high_tt_cold_high_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), tt transistors at 1.98 V and -40 C | at least 6 | 4.24 dB | tt band=1 temp=-40 vdd=1.98 | -1.76 dB | **unmet**, missed on the schematic, best 4.24 dB at tt band=1 temp=-40 vdd=1.98 |
+| `suppression_high_tt_cold_low_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), tt transistors at 1.62 V and -40 C | at least 6 | 5.83 dB | tt band=1 temp=-40 vdd=1.62 | -0.171 dB | **unmet**, missed on the schematic, best 5.83 dB at tt band=1 temp=-40 vdd=1.62 |
+| `suppression_high_tt_hot_high_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), tt transistors at 1.98 V and 125 C | at least 6 | 8.23 dB | tt band=1 temp=125 vdd=1.98 | +2.23 dB | met on the schematic |
+| `suppression_high_ff_hot_low_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), ff transistors at 1.62 V and 125 C | at least 6 | 4.82 dB | ff_cold band=1 temp=125 vdd=1.62 | -1.18 dB | **unmet**, missed on the schematic, best 4.82 dB at ff_cold band=1 temp=125 vdd=1.62 |
+| `suppression_high_ff_cold_low_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), ff transistors at 1.62 V and -40 C | at least 6 | 6.22 dB | ff_cold band=1 temp=-40 vdd=1.62 | +0.225 dB | met on the schematic |
+| `suppression_high_ff_hot_high_supply` | Peak-to-peak resonant noise, passive over switched, high band (1.5 nH, 100 MHz), ff transistors at 1.98 V and 125 C | at least 6 | 7.97 dB | ff_cold band=1 temp=125 vdd=1.98 | +1.97 dB | met on the schematic |
+| `suppression_low_tt_hot_low_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), tt transistors at 1.62 V and 125 C | at least 6 | 5.60 dB | tt band=0 temp=125 vdd=1.62 | -0.404 dB | **unmet**, missed on the schematic, best 5.60 dB at tt band=0 temp=125 vdd=1.62 |
+| `suppression_low_tt_cold_high_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), tt transistors at 1.98 V and -40 C | at least 6 | 6.44 dB | tt band=0 temp=-40 vdd=1.98 | +0.440 dB | met on the schematic |
+| `suppression_low_tt_cold_low_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), tt transistors at 1.62 V and -40 C | at least 6 | 5.88 dB | tt band=0 temp=-40 vdd=1.62 | -0.117 dB | **unmet**, missed on the schematic, best 5.88 dB at tt band=0 temp=-40 vdd=1.62 |
+| `suppression_low_tt_hot_high_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), tt transistors at 1.98 V and 125 C | at least 6 | 6.81 dB | tt band=0 temp=125 vdd=1.98 | +0.811 dB | met on the schematic |
+| `suppression_low_ff_hot_low_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), ff transistors at 1.62 V and 125 C | at least 6 | 5.37 dB | ff_cold band=0 temp=125 vdd=1.62 | -0.626 dB | **unmet**, missed on the schematic, best 5.37 dB at ff_cold band=0 temp=125 vdd=1.62 |
+| `suppression_low_ff_cold_low_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), ff transistors at 1.62 V and -40 C | at least 6 | 6.27 dB | ff_cold band=0 temp=-40 vdd=1.62 | +0.271 dB | met on the schematic |
+| `suppression_low_ff_hot_high_supply` | Peak-to-peak resonant noise, passive over switched, low band (9 nH, 41 MHz), ff transistors at 1.98 V and 125 C | at least 6 | 5.21 dB | ff_cold band=0 temp=125 vdd=1.98 | -0.789 dB | **unmet**, missed on the schematic, best 5.21 dB at ff_cold band=0 temp=125 vdd=1.98 |
 
 The worst figure and its margin at each corner:
 
 | Row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `function_typical` | 6.05 dB (+0.0507) | – | – | – |
-| `suppression_high` | 6.85 dB (+0.852) | 3.85 dB (-2.15) | 5.01 dB (-0.993) | 7.45 dB (+1.45) |
-| `suppression_low` | 6.05 dB (+0.0507) | 6.41 dB (+0.413) | 7.08 dB (+1.08) | 6.31 dB (+0.308) |
-| `suppression_typical_stretch` | 6.05 dB (-2.95) | – | – | – |
-| `vsw_max` | 36.3 mV (+5.70) | 35.1 mV (+6.90) | 35.1 mV (+6.90) | 34.3 mV (+7.70) |
-| `vsw_min` | 29.5 mV (+11.5) | 27.5 mV (+9.50) | 27.5 mV (+9.50) | 28.7 mV (+10.7) |
-| `vsw_max_mismatch` | 40.6 mV (+1.37) | – | – | – |
-| `vsw_min_mismatch` | 25.0 mV (+7.01) | – | – | – |
+| `function_typical` | 6.08 dB (+0.0778) | – | – | – |
+| `suppression_high` | 8.01 dB (+2.01) | 4.31 dB (-1.69) | 5.43 dB (-0.573) | 9.93 dB (+3.93) |
+| `suppression_low` | 6.08 dB (+0.0778) | 6.42 dB (+0.416) | 7.11 dB (+1.11) | 7.53 dB (+1.53) |
+| `suppression_typical_stretch` | 6.08 dB (-2.92) | – | – | – |
+| `vsw_max` | 35.9 mV (+6.10) | 35.1 mV (+6.90) | 35.1 mV (+6.90) | 34.3 mV (+7.70) |
+| `vsw_min` | 29.1 mV (+11.1) | 27.5 mV (+9.50) | 27.5 mV (+9.50) | 28.3 mV (+10.3) |
+| `vsw_max_mismatch` | 40.7 mV (+1.26) | – | – | – |
+| `vsw_min_mismatch` | 25.0 mV (+7.02) | – | – | – |
 | `vsw_untrimmed` | 27.9 mV | 29.9 mV | 29.9 mV | 26.3 mV |
 | `vsw_untrimmed_mismatch` | 23.8 to 32.0 mV | – | – | – |
-| `charge_boost` | 8.58 x (+3.58) | 7.70 x (+2.70) | 7.57 x (+2.57) | 9.32 x (+4.32) |
-| `trough_timing` | -0.197 ns (+0.603) | 0.520 ns (+0.280) | 0.437 ns (+0.363) | -0.245 ns (+0.555) |
+| `charge_boost` | 8.57 x (+3.57) | 7.69 x (+2.69) | 7.56 x (+2.56) | 9.30 x (+4.30) |
+| `trough_timing` | 0.180 ns (+0.620) | 0.811 ns (-0.0110) | 0.833 ns (-0.0332) | -0.538 ns (+0.262) |
 | `false_trigger_high` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | `false_trigger_low` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
-| `quiescent` | 217 uA (+183) | – | – | – |
+| `quiescent` | 221 uA (+179) | – | – | – |
 | `detector_stability` | 98.1 deg (+38.1) | 104 deg (+44.2) | 95.7 deg (+35.7) | 97.1 deg (+37.1) |
-| `loop_settling_high` | 0 (+0) | 12 (-12) | 13 (-13) | 0 (+0) |
+| `loop_settling_high` | 0 (+0) | 0 (+0) | 13 (-13) | 0 (+0) |
 | `loop_settling_low` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
-| `step_ringing_stretch` | -7.63 dB (-13.6) | -10.6 dB (-16.6) | -10.7 dB (-16.7) | -6.01 dB (-12.0) |
-| `startup` | 57.6 ns (+1942) | 74.4 ns (+1926) | 74.0 ns (+1926) | 40.0 ns (+1960) |
-| `model_agreement_high` | 1.19 dB (+0.314) | 1.42 dB (+0.0806) | 0.557 dB (+0.943) | 1.42 dB (+0.0772) |
-| `model_agreement_low` | 0.809 dB (+0.691) | 0.150 dB (+1.35) | -0.203 dB (+1.30) | 1.62 dB (-0.120) |
+| `step_ringing_stretch` | -3.33 dB (-9.33) | -9.70 dB (-15.7) | -9.85 dB (-15.9) | 1.97 dB (-4.03) |
+| `startup` | 57.4 ns (+1943) | 78.0 ns (+1922) | 74.0 ns (+1926) | 38.7 ns (+1961) |
+| `model_agreement_high` | -0.157 dB (+1.34) | 0.805 dB (+0.695) | -0.0444 dB (+1.46) | -2.10 dB (-0.601) |
+| `model_agreement_low` | 0.822 dB (+0.678) | 0.155 dB (+1.34) | -0.225 dB (+1.28) | 0.520 dB (+0.980) |
 | `logic_bench` | 0 (+0) | – | – | – |
 | `logic_reset` | 0 (+0) | – | – | – |
 | `flow_routing` | 0 (+0) | – | – | – |
 | `flow_setup_slack` | 0.893 ns (+0.893) | – | – | – |
 | `flow_hold_slack` | 0.146 ns (+0.146) | – | – | – |
-| `en_write_cut` | 0 (+0) | – | – | – |
+| `en_write_cut` | 1 (-1) | – | – | – |
 | `en_write_overlap` | 0 ns (+0) | – | – | – |
-| `reconfig_drain` | – | 127 ns (+117) | – | – |
-| `reconfig_threshold` | – | 0.0433 mV (+1.66) | – | – |
-| `reconfig_vbn` | – | 0.105 mV (+4.90) | – | – |
-| `reconfig_vbp` | – | -0.634 mV (+4.37) | – | – |
-| `reconfig_resume` | – | 10 (+9) | – | – |
-| `en_latch_cut` | – | 17 (-17) | – | – |
+| `reconfig_drain` | – | 123 ns (+113) | – | – |
+| `reconfig_threshold` | – | 0.0425 mV (+1.66) | – | – |
+| `reconfig_vbn` | – | 0.102 mV (+4.90) | – | – |
+| `reconfig_vbp` | – | -0.627 mV (+4.37) | – | – |
+| `reconfig_resume` | – | 6 (+5) | – | – |
+| `en_latch_cut` | – | 18 (-18) | – | – |
 | `en_latch_runt` | – | 0 (+0) | – | – |
-| `en_latch_overlap` | – | 0.465 ns (-0.465) | – | – |
+| `en_latch_overlap` | – | 0.550 ns (-0.550) | – | – |
 | `loop_settling_low_code0` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
-| `loop_settling_high_code0` | 15 (-15) | – | – | 16 (-16) |
-| `suppression_null` | 0.000499 dB (+0.0995) | – | – | – |
+| `loop_settling_high_code0` | 15 (-15) | – | – | 18 (-18) |
+| `suppression_null` | 0.00062 dB (+0.0994) | – | – | – |
+| `suppression_high_tt_hot_low_supply` | 4.59 dB (-1.41) | – | – | – |
+| `suppression_high_tt_cold_high_supply` | 4.24 dB (-1.76) | – | – | – |
+| `suppression_high_tt_cold_low_supply` | 5.83 dB (-0.171) | – | – | – |
+| `suppression_high_tt_hot_high_supply` | 8.23 dB (+2.23) | – | – | – |
+| `suppression_high_ff_hot_low_supply` | – | – | – | 4.82 dB (-1.18) |
+| `suppression_high_ff_cold_low_supply` | – | – | – | 6.22 dB (+0.225) |
+| `suppression_high_ff_hot_high_supply` | – | – | – | 7.97 dB (+1.97) |
+| `suppression_low_tt_hot_low_supply` | 5.60 dB (-0.404) | – | – | – |
+| `suppression_low_tt_cold_high_supply` | 6.44 dB (+0.440) | – | – | – |
+| `suppression_low_tt_cold_low_supply` | 5.88 dB (-0.117) | – | – | – |
+| `suppression_low_tt_hot_high_supply` | 6.81 dB (+0.811) | – | – | – |
+| `suppression_low_ff_hot_low_supply` | – | – | – | 5.37 dB (-0.626) |
+| `suppression_low_ff_cold_low_supply` | – | – | – | 6.27 dB (+0.271) |
+| `suppression_low_ff_hot_high_supply` | – | – | – | 5.21 dB (-0.789) |
 
 ## Curves
 
 ![V_SW against trim code](datasheet_vsw_codes.png)
 
-V_SW against the trim code (tt, high band, 27 C, 1.8 V, mismatch off). Run `build/curves/vsw_codes` of 2026-12-22 22:58 UTC, made by `signoff sim build/curves/curves.toml vsw_codes --corner tt --samples 0 -j 1 --out build/curves/vsw_codes`, on the transistors with caulkrail_bias extracted, caulkrail_detector schematic.
+V_SW against the trim code (tt, high band, 27 C, 1.8 V, mismatch off). Run `build/curves/vsw_codes` of 2026-12-23 20:37 UTC, made by `signoff sim build/curves/curves.toml vsw_codes --corner tt --samples 0 -j 1 --out build/curves/vsw_codes`, on the transistors with caulkrail_bias extracted, caulkrail_detector schematic.
 
 ![Charge against droop](datasheet_charge_droop.png)
 
-Charge delivered within 5 ns against the droop from full charge, and the boost ratio (tt, one pair restacked against the same pair held in H, dump window 5 ns). Run `build/curves/charge_droop` of 2026-12-22 23:00 UTC, made by `signoff sim signoff/caulkrail.toml boost --corner tt --at droop=0.01,0.02,0.03,0.04,0.05,0.06,0.07,0.08,0.09,0.1 -j 2 --out build/curves/charge_droop`, on the transistors with caulkrail_driver extracted, caulkrail_switch schematic.
+Charge delivered within 5 ns against the droop from full charge, and the boost ratio (tt, one pair restacked against the same pair held in H, dump window 5 ns). Run `build/curves/charge_droop` of 2026-12-23 20:39 UTC, made by `signoff sim signoff/caulkrail.toml boost --corner tt --at droop=0.01,0.02,0.03,0.04,0.05,0.06,0.07,0.08,0.09,0.1 -j 2 --out build/curves/charge_droop`, on the transistors with caulkrail_driver extracted, caulkrail_switch schematic.
 
 ![Suppression against load amplitude, model](datasheet_suppression_model.png)
 
-Suppression against the peak of a sine load at band centre, from the loop model and not from transistors: the amplitude sweep and the largest-load search of `make model`, read from `build/model/studies.csv` as written on 2026-12-22 22:55 UTC, for one, two and three pairs.
+Suppression against the peak of a sine load at band centre, from the loop model and not from transistors: the amplitude sweep and the largest-load search of `make model`, read from `build/model/studies.csv` as written on 2026-12-23 20:53 UTC, for one, two and three pairs.
 
 ![High band at tt](suppression_high_tt.png)
 
@@ -245,7 +273,7 @@ These items stand in `signoff/pending` beside the unmet rows above, and CI print
 
 | Item | State |
 |---|---|
-| `caulkrail_detector:spec:level_delay` | the extracted detector takes 1.095 ns from the level crossing to det at ss_cold against 1.0 ns (0.69 ns at tt, 0.99 at ss_hot, 0.51 at ff_cold; signoff run of signoff/caulkrail_detector.toml, extracted); the drawn wiring on g, d1, d2 and y adds about 0.33 ns at ss_cold to the schematic's 0.77 ns; three attempts on a resized detector are recorded in doc/design_notes.rst (level buffer's second inverter twice as wide 1.092 ns, its first at 0.7 times 1.108 ns, the gain stage at 0.5 to 2 times on the schematic at most 0.07 ns earlier) |
-| `layout` | make layout: all four core blocks are drawn with gdstk and pass Magic and KLayout DRC, netgen LVS and C-only extraction in their own configurations (the detector's one row is listed above); every whole-circuit bench simulates the extracted bias, delay line and drivers, but not the detector. A resized detector was drawn, extracted and run through the whole sign-off (doc/design_notes.rst, Extracted detector in the whole-circuit benches): its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, the phase path's edges coupling into x, y and g, and with it the loop rang on its own after the load step (12 to 14 late firings at every corner), trough_timing read 0.93 ns at ss_hot and the high band 1.96 dB there; with the phase event brought back to the schematic's timing the loop still rang (14 late firings at tt), and it stopped ringing only when the 55 fF of drawn wiring on x, y, g, d1, d2 and det was taken out of the extraction, so the level path from the first stage to det (the detector's level_delay row above) must be made faster for its wiring first; until then the whole-circuit rows are judged on the committed detector's schematic; the core (bias, delay line, three drivers, detector at 183.9 x 191.3 um) comes to about 45,000 um2 against the plan's 200 x 200 um |
+| `caulkrail_detector:spec:level_delay` | the extracted detector takes 1.121 ns from the level crossing to det at ss_cold and 1.019 ns at ss_hot against 1.0 ns (0.71 ns at tt, 0.51 at ff_cold; signoff run of signoff/caulkrail_detector.toml, extracted, with XRfb beside the phase inverters, x and y apart and the phase output ph's buffer at the band's left end); the drawn wiring on g, d1, d2 and y adds about 0.33 ns at ss_cold to the schematic's 0.77 ns; three attempts on a resized detector are recorded in doc/design_notes.rst (level buffer's second inverter twice as wide 1.092 ns, its first at 0.7 times 1.108 ns, the gain stage at 0.5 to 2 times on the schematic at most 0.07 ns earlier); best 1.092 ns; the relayout that took x and y apart gave back their coupling but lost it again to their longer runs (1.095 to 1.098 ns), and ph's three stacks in front of the first stage added 0.02 ns (doc/design_notes.rst, XRfb beside the phase inverters) |
+| `layout` | make layout: all four core blocks are drawn with gdstk and pass Magic and KLayout DRC, netgen LVS and C-only extraction in their own configurations (the detector's one row is listed above); every whole-circuit bench simulates the extracted bias, delay line and drivers, but not the detector. A resized detector was drawn, extracted and run through the whole sign-off (doc/design_notes.rst, Extracted detector in the whole-circuit benches): its phase path came back to the schematic's timing, but its level path stayed about 0.4 ns late, the phase path's edges coupling into x, y and g, and with it the loop rang on its own after the load step (12 to 14 late firings at every corner), trough_timing read 0.93 ns at ss_hot and the high band 1.96 dB there; with the phase event brought back to the schematic's timing the loop still rang (14 late firings at tt), and it stopped ringing only when the 55 fF of drawn wiring on x, y, g, d1, d2 and det was taken out of the extraction, so the level path from the first stage to det (the detector's level_delay row above) must be made faster for its wiring first; until then the whole-circuit rows are judged on the committed detector's schematic; the core (bias, delay line, three drivers, detector at 183.9 x 191.3 um) comes to about 45,000 um2 against the plan's 200 x 200 um; the committed detector was then drawn again with XRfb beside the phase inverters, x and y apart and node_a on the high-pass capacitors' top plates (s1 8.5 fF against 11.8, det 0.05 ns ahead of the trough at tt against -0.20 and 1.34 on the schematic) and run in the whole circuit at tt (signoff sim with its layout key, high band): 5.56 dB, the first firing 1.08 ns late and 13 late firings after the step, a 135 MHz oscillation that the loop's restore on the ring's falling half sustains (doc/design_notes.rst); with the phase path three times wider as well, trough was met at tt but the step still gave 13 and 14 late firings; the slowest restore codes (7 ns) end that oscillation at tt, ss_hot and ff_cold but leave 4.65 to 5.86 dB at tt, so no code of the present loop gives both; the detector's layout key waits for the loop change; with the committed drawn detector extracted the high band also misses 6 dB at tt (4.37 dB) and at tt, 1.62 V, 125 C (1.18 dB; 8.21 dB at 1.98 V, -40 C), and the low band at ss, 1.98 V, 125 C (4.40 dB) (signoff sim with the detector's layout key, the rest as signoff/caulkrail.toml simulates it) |
 | `layout_configurations` | signoff/caulkrail_bias.toml, caulkrail_driver.toml, caulkrail_delay.toml and caulkrail_detector.toml exist with one row each; the layout key of caulkrail_detector in signoff/caulkrail.toml waits for the level path's fix (see layout) |
 | `detuned_load` | the damper rings the rail harder than passive decap with the load moved off the band's resonance on its own network: on transistors at tt -1.83 dB at 0.85 f0 and -1.78 dB at 1.20 f0 in the low band, and -2.34 dB at 1.20 f0 in the high band (signoff sim signoff/caulkrail.toml suppression --corner tt --at detune=D, detector and switch schematic, bias, delay line and drivers extracted; best elsewhere in the sweep 0.80 to 1.15 f0, 0.00 to 6.05 dB low and 0.18 to 6.85 dB high); the firings on a detuned ring restart the network's own ring and pump it (doc/design_notes.rst, Load off the resonance); the loop model agrees in the low band within 0.81 dB but reads the high band above passive everywhere; no fix has been tried |

@@ -720,8 +720,10 @@ Loop across the supply and temperature range (not met)
       125 C still needs a stronger restore, and restore code 2 then gave
       5.91, 5.86 and 3.79 dB at 1.8 V, 27 C, 1.62 V, 125 C and 1.98 V,
       -40 C. With code 7 (about 38 mV) restore code 2 gave 5.95, 5.76 and
-      3.89 dB and restore code 3 gave 3.83, 4.69 and 5.31 dB. The second
-      detector alone would also take the quiescent current past 400 uA.
+      3.89 dB and restore code 3 gave 3.83, 4.69 and 5.31 dB. A second
+      whole detector would also add about 189 uA (``det_op`` at tt) to the
+      221 uA of ``iq``, past the 400 uA limit, by that arithmetic; its
+      quiescent current was not simulated.
 
    The high band's crossings stay open in signoff/pending. A mend needs a
    kick that holds over the supply, for which the restore's charge per

@@ -724,11 +724,119 @@ Loop across the supply and temperature range (not met)
       whole detector would also add about 189 uA (``det_op`` at tt) to the
       221 uA of ``iq``, past the 400 uA limit, by that arithmetic; its
       quiescent current was not simulated.
+   4. A current-limited restore (a study, not a product netlist). The run
+      decks of ``signoff sim signoff/caulkrail.toml suppression`` at tt
+      (detector on its schematic, bias, delay line and drivers extracted)
+      were copied, with the process, supply and temperature changed for the
+      other crossings, and the switch's restore paths replaced. First an
+      ideal current source on each side, on while its P gate is on (a
+      behavioural source, so a study only), gave these figures in dB:
+
+      ======= ======= ====== ======= ======= ======= ======= =====
+      Process Supply  Temp.  5.0 mA  5.5 mA  5.75 mA 6.0 mA  Band
+      ======= ======= ====== ======= ======= ======= ======= =====
+      tt      1.8 V   27 C   6.66    8.92    9.01    4.67    high
+      tt      1.62 V  125 C  6.05    7.23    7.78    4.10    high
+      tt      1.98 V  -40 C  6.12    8.59    10.35   7.30    high
+      tt      1.62 V  -40 C  6.08    7.64                    high
+      ff      1.98 V  -40 C  6.48    7.63    9.04            high
+      ff      1.62 V  125 C  7.07    8.64                    high
+      tt      1.98 V  125 C          9.05                    high
+      ff      1.62 V  -40 C          9.18                    high
+      ss      1.62 V  125 C  4.17                            high
+      tt      1.8 V   27 C   7.74    7.54                    low
+      ff      1.62 V  125 C          5.24                    low
+      ff      1.98 V  125 C          4.80                    low
+      ======= ======= ====== ======= ======= ======= ======= =====
+
+      6.5 mA gave 7.10 dB at ss, 1.62 V, 125 C, and 4.5 mA gave 5.62 and
+      7.30 dB in the low band at ff, 1.62 V and 1.98 V, 125 C. The source on
+      the a side alone, with b on its resistor at code 1, gave 8.79, 7.28
+      and 9.91 dB at 5.5 mA (1.8 V, 27 C; 1.62 V, 125 C; 1.98 V, -40 C) and
+      8.43 dB at ff, 1.62 V, -40 C, but 4.27 dB at 1.98 V, 125 C (8 of 10
+      firings), where the source on both sides gave 9.05 dB. So the
+      behavioural restore holds the high band at every tt and ff crossing
+      that was run only when both plates restore through it, and only
+      inside a window of about 5.0 to 5.9 mA, with the skipped firings of
+      the cliff at 6.0 mA. The waveforms
+      show why it helps: a falls at a constant rate and reaches about
+      0.05 V just before the next dump at 1.8 V, so the restore still
+      completes, but its charge is drawn evenly over the P window instead
+      of mostly at its start.
+
+      An independent review of this change (doc/design_review.rst, Seventh
+      review) found it unsafe as a product circuit as first proposed, with
+      a limiter on each side: the limiters' drain steps kick their own gate
+      lines, two current sources leave the plates' common mode to their
+      mismatch, and the limiters lose their headroom at 1.62 V. Six
+      transistor cuts followed, each an exploratory switch netlist. With a
+      limiter on each side and a local mirror of vbn, a's slope read
+      11.4 mA against 5.5 mA designed, and 1.8 V, 27 C gave 3.59 dB with 6
+      of 10 firings. With a alone limited (b on its resistor), at L = 0.5
+      and then 1 um and then twice as wide, each size that met 6 dB at
+      1.62 V missed at 1.8 V, 27 C or 1.98 V, -40 C by skipped firings,
+      because the current, read from a's slope, ran 11 % higher at
+      1.98 V, -40 C than at 1.8 V, 27 C (24 % at ff_cold, L = 0.5 um) as
+      the drain steps kicked the gate line. The fifth cut cascodes the limiter, so
+      that its drain stays near 0.2 V, and cascodes the mirror's copy of
+      the reference. With 520 fingers of 4 x 1 um its current is 4.27 mA
+      at tt, 1.8 V, 27 C with a at 0.5 V, flat within 1.3 % from 0.3 to
+      0.9 V, and 3.98 to 4.52 mA over supply and temperature (DC runs of
+      the switch with the bias block). With 50 fingers for each code step,
+      so that ss's restore code 3 gives 620 fingers and ff's code 0 gives
+      470, it gave in dB (the sixth cut's column is explained below):
+
+      ======= ======= ====== ========== ========== ========
+      Process Supply  Temp.  Fifth cut  Sixth cut  Shipped
+      ======= ======= ====== ========== ========== ========
+      tt      1.8 V   27 C   8.43       7.41       8.01
+      tt      1.62 V  125 C  6.42       6.22       4.59
+      tt      1.98 V  -40 C  9.31       9.54       4.24
+      tt      1.62 V  -40 C  6.16       6.20       5.83
+      tt      1.98 V  125 C  **4.00**   **4.03**   8.23
+      ff      1.98 V  -40 C  7.23       7.08       9.93
+      ff      1.62 V  125 C  6.47       6.19       4.82
+      ff      1.62 V  -40 C  **5.88**   **5.82**   6.22
+      ff      1.98 V  125 C  7.99                  7.97
+      ss      1.62 V  125 C  6.23       6.11       4.31
+      ss      1.62 V  -40 C  6.25       6.43       5.43
+      ======= ======= ====== ========== ========== ========
+
+      The fifth cut clears six of the high band's misses, but it loses
+      1.98 V, 125 C on tt (6 of 10 firings) and 1.62 V, -40 C on ff, which
+      hold now. With 550 fingers at tt, 1.8 V, 27 C fell to 3.82 dB (9 of
+      10 firings) while 1.62 V gained only 0.2 to 0.6 dB, so tt sits about
+      6 % below the cliff. The restore trim would also need a new measure:
+      b's time constant alone picks code 2 at tt, which puts a on 570
+      fingers, past the cliff. The sixth cut cascoded the limiter's diode as
+      well, which cut the current's spread to 4.45 to 4.79 mA with 520
+      fingers (4.64 mA at 27 C, 1.8 V). With those 520 fingers 1.8 V, 27 C
+      went past the cliff (3.92 dB, 8 of 10 firings), and its column above
+      is for 475 fingers at tt (425 at ff, 575 at ss). It loses the same
+      two crossings, so the loss at 1.98 V, 125 C does not come from the
+      limiter's temperature drift. Its waveforms (the rail, fire, ph, det
+      and pair 0's gates and plates saved) show the firings alternating
+      from period to period at 1.8 V, 27 C, the gates 1.7 and 0.8 ns after
+      the fundamental's trough with S on 1.8 and 2.2 ns. At 1.98 V, 125 C
+      the alternation is wider (0.5 and 1.2 ns, S on 2.8 and 1.8 ns) and
+      grows into skipped firings, while at 1.98 V, -40 C every firing
+      lands 1.3 ns after the trough with S on about 1.7 ns. The
+      behavioural runs above put the cause in b's resistor, which still
+      takes its charge in proportion to vdd, so b needs a limiter too, and
+      with it the review's fault of a common mode left to two currents'
+      mismatch. Suppression over
+      mismatch was not run for any cut, and the review's other faults (the
+      hold's delay, settling after a trim change) were not worked. The
+      change was not taken.
 
    The high band's crossings stay open in signoff/pending. A mend needs a
-   kick that holds over the supply, for which the restore's charge per
-   cycle must stop scaling with vdd, and the second pair's floor on top of
-   it. Neither is built.
+   kick that holds over the supply. The study above shows that a restore
+   which draws its charge evenly over the P window, on both plates, comes
+   close, but the loop's cliff leaves a window of about 6 % in restore
+   strength, so both plates' restores must hold their charge to a few
+   percent over supply, temperature and mismatch while their common mode
+   stays defined, or the plan's second-pair floor must widen the window.
+   Neither is built.
 
    In the low band the one pair fires on every other period at 1.8 V,
    27 C, and the crossings keep that pattern. At 1.62 V, 125 C on tt, V_SW

@@ -619,3 +619,25 @@ pp high whatever ph does, and S still waits for pp.
      - minor
      - Not budgeted yet.
      - ``suppression`` over mismatch samples: not run for this change.
+
+Seventh review, a current-limited restore (not built)
+-----------------------------------------------------
+
+An independent reviewer read the specification, the plan and a proposed
+current limiter under each P switch, and worked its cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - At 1.62 V the limiters leave saturation, and gate kick-back and
+       mirror error exceed the loop's window of about 6 %.
+     - serious
+     - Not built. Limiting a alone, cascoded, still lost two crossings.
+     - doc/design_notes.rst, Loop across the supply and temperature range.

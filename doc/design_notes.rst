@@ -758,8 +758,7 @@ Loop across the supply and temperature range (not met)
       behavioural restore holds the high band at every tt and ff crossing
       that was run only when both plates restore through it, and only
       inside a window of about 5.0 to 5.9 mA, with the skipped firings of
-      the cliff at 6.0 mA. The waveforms
-      show why it helps: a falls at a constant rate and reaches about
+      the cliff at 6.0 mA. The waveforms show why it helps: a falls at a constant rate and reaches about
       0.05 V just before the next dump at 1.8 V, so the restore still
       completes, but its charge is drawn evenly over the P window instead
       of mostly at its start.
@@ -777,8 +776,8 @@ Loop across the supply and temperature range (not met)
       1.62 V missed at 1.8 V, 27 C or 1.98 V, -40 C by skipped firings,
       because the current, read from a's slope, ran 11 % higher at
       1.98 V, -40 C than at 1.8 V, 27 C (24 % at ff_cold, L = 0.5 um) as
-      the drain steps kicked the gate line. The fifth cut cascodes the limiter, so
-      that its drain stays near 0.2 V, and cascodes the mirror's copy of
+      the drain steps kicked the gate line. The fifth cut cascodes the
+      limiter, so that its drain stays near 0.2 V, and cascodes the mirror's copy of
       the reference. With 520 fingers of 4 x 1 um its current is 4.27 mA
       at tt, 1.8 V, 27 C with a at 0.5 V, flat within 1.3 % from 0.3 to
       0.9 V, and 3.98 to 4.52 mA over supply and temperature (DC runs of
@@ -824,10 +823,37 @@ Loop across the supply and temperature range (not met)
       behavioural runs above put the cause in b's resistor, which still
       takes its charge in proportion to vdd, so b needs a limiter too, and
       with it the review's fault of a common mode left to two currents'
-      mismatch. Suppression over
-      mismatch was not run for any cut, and the review's other faults (the
-      hold's delay, settling after a trim change) were not worked. The
-      change was not taken.
+      mismatch. Suppression over mismatch was not run for any cut, and the
+      review's other faults (the hold's delay, settling after a trim
+      change) were not worked. The change was not taken.
+
+      The failures of these cuts, each with its cause and the fix that
+      followed:
+
+      - Both plates limited, local mirror of vbn: 3.59 dB at 1.8 V, 27 C.
+        The limiters' drain steps kicked their gate lines, so a's current
+        ran twice its design. Fix: a alone limited, with 21 pF of gate
+        hold on its line.
+      - a alone at L = 0.5 um, 1 um and twice as wide: each size met
+        1.62 V or 1.8 V, not both. The current still rose with the supply
+        through the drain's kick and the mirror copy's drain voltage. Fix:
+        a cascode on the limiter and on the mirror's copy of the reference.
+      - The cascoded cut: lost 1.98 V, 125 C on tt and 1.62 V, -40 C on
+        ff. Cause: b's resistor, which the behavioural runs show. Fix, not
+        built: a limiter on b with a defined common mode.
+      - The cascoded diode as well: 9 % more current moved 1.8 V, 27 C past
+        the cliff, and with fewer fingers it lost the same two crossings.
+        Fix: none taken.
+      - The restore trim with b's time constant alone picked code 2 at tt.
+        A target of 5.6 ns on b keeps the shipped codes (tt code 1 gives
+        5.83 ns and code 2 4.85 ns, ss code 3 5.26 ns, ff code 0 5.72 ns,
+        from ``benches/restore.py --table`` on the cascoded cut). Not built.
+      - The first exploratory netlist gave TG_m's pfet_01v8_lvt a length of
+        0.15 um, below the kit's 0.35 um, and ngspice stopped on the
+        missing model bin. Fix: 0.35 um, as in the product switch. Decks
+        run outside ``signoff sim`` without its ``.spiceinit``
+        (ngbehavior=hsa) failed to bin the wide multi-finger limiters. Fix:
+        the same ``.spiceinit``.
 
    The high band's crossings stay open in signoff/pending. A mend needs a
    kick that holds over the supply. The study above shows that a restore

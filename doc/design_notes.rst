@@ -855,14 +855,182 @@ Loop across the supply and temperature range (not met)
         (ngbehavior=hsa) failed to bin the wide multi-finger limiters. Fix:
         the same ``.spiceinit``.
 
+   5. A current-limited restore on both plates as a transistor cut (a
+      study, not a product netlist), run on the same decks as attempt 4.
+      Each switch took an nfet limiter of 4 x 1 um fingers under an lvt
+      cascode on a, and an lvt pfet limiter of 4 x 0.5 um fingers under an
+      lvt cascode on b, each behind its P device. One bias block for the
+      three switches copied vbn through cascoded copies into a cascoded
+      nfet diode and a cascoded pfet diode, and set each cascode's gate
+      from a replica diode over a resistor. It adds about 80 uA to the
+      supply current (the deck's operating point). DC runs of the switch
+      with the bias block at tt read each plate's current at 0.9, 0.5, 0.3
+      and 0.2 V from its rail over the supply and temperature crossings.
+
+      The first cut, with the cascodes at their limiters' density and the
+      P devices as shipped, left b's limiter in its linear region (0.10 to
+      0.17 V across it). In the loop b then restored to only 0.4 to 0.6 V
+      below vdd while a reached 0.1 V, and the joined plates' voltage fell
+      from period to period (pair 0's plates read at each fire), which is
+      the review's common-mode fault. With 225, 250 and 275 fingers on
+      each plate it gave 7.27, 8.05 and 3.97 dB at 1.8 V, 27 C, 5.13, 6.00
+      and 6.70 dB at 1.62 V, 125 C, 6.57, 4.80 and 4.17 dB at 1.98 V,
+      -40 C, 4.69, 5.73 and 6.75 dB at 1.62 V, -40 C, and 8.36, 4.08 and
+      4.43 dB at 1.98 V, 125 C. The second cut widened the P devices to
+      96 um (a) and 480 um (b), doubled the cascodes and halved b's current
+      density. With 250 fingers on a and 500 on b, a's current at 0.5 V
+      from its rail ranged over 4.96 to 5.21 mA across the crossings and
+      b's over 4.78 to 4.96 mA, b's falling 1 to 4 % from 0.9 to 0.5 V. It
+      gave these figures at tt in dB (fingers on a, twice as many on b,
+      about 20 uA of restore current per finger on a):
+
+      ======= ======= ======= ======= ======= =======
+      Fingers 1.8 V   1.62 V  1.98 V  1.62 V  1.98 V
+              27 C    125 C   -40 C   -40 C   125 C
+      ======= ======= ======= ======= ======= =======
+      200     6.49    5.66    5.88
+      212             6.28            5.09    4.27
+      218             6.57            5.45    4.40
+      225     8.18    6.89    9.11    5.93    4.49
+      250     4.24    3.60    5.34    6.72    4.80
+      ======= ======= ======= ======= ======= =======
+
+      No count holds 1.62 V, -40 C and 1.98 V, 125 C together. At 1.98 V,
+      125 C the pairs fire on 5 to 9 of the last 10 periods. After each
+      skipped period the plates arrive fully restored (a near 0 V, b 0.1 V
+      below vdd), S then lasts 2.8 ns against 0.7 to 2.1 ns at the other
+      firings, and the firing times wander by 1 ns. Five times the hold
+      capacitance on the four gate lines gave 7.72, 6.23, 5.20 and 4.45 dB
+      with 225 fingers (1.8 V, 27 C; 1.62 V, 125 C; 1.62 V, -40 C; 1.98 V,
+      125 C), although it cut the swing on the two nfet lines from 0.06
+      and 0.18 V to 0.03 and 0.08 V, so the lines' kick is not the cause.
+
+      The behavioural source of attempt 4, rerun with its current falling
+      as tanh(v/v_k) within v_k of the rail, shows what the transistors
+      lack. In dB at tt:
+
+      ===== ======= ======= ======= ======= =======
+      v_k   Current 1.8 V   1.62 V  1.62 V  1.98 V
+                    27 C    125 C   -40 C   125 C
+      ===== ======= ======= ======= ======= =======
+      0.12  5.0 mA  5.96                    6.42
+      0.12  5.5 mA  8.40    6.54            8.61
+      0.2   5.5 mA  8.17    6.30    6.53    8.44
+      0.2   5.75 mA 8.87    6.88            8.86
+      0.3   5.5 mA  7.43    5.78    5.85    8.07
+      0.3   6.0 mA  8.89            7.12    4.69
+      ===== ======= ======= ======= ======= =======
+
+      With a knee of 0.3 V the low supply wants more current and 1.98 V,
+      125 C less, as with the shipped resistor, because the restore's tail
+      draws its charge in proportion to the plate's distance from its rail.
+      With a knee of 0.2 V one current holds all four. The second cut gives
+      76 to 93 % of its 0.9 V current at 0.2 V from the rail on a and 65
+      to 78 % on b, the weaker at 125 C, like a knee of 0.2 to 0.3 V,
+      because the P device, the cascode and the limiter each need their
+      own drop. A
+      third cut lowered each drop (P devices 144 and 640 um, limiters at
+      half the density, cascodes nearer their limiters). It held 90 to
+      93 % on a and 74 to 85 % on b at 0.2 V, but a's current then fell
+      by 5 to 7 % from 0.9 to 0.3 V, the cascode no longer holding its
+      limiter's drain. It gave, in dB at tt (about 10 uA per finger on a):
+
+      ======= ======= ======= ======= =======
+      Fingers 1.8 V   1.62 V  1.62 V  1.98 V
+              27 C    125 C   -40 C   125 C
+      ======= ======= ======= ======= =======
+      400     7.34    6.93    4.85    4.59
+      450     4.30    3.68    6.74    5.26
+      550     3.51    3.92    3.28    6.04
+      575     5.22    3.88    4.37    6.06
+      ======= ======= ======= ======= =======
+
+      Every miss comes with skipped firings, and the cliff at 1.8 V, 27 C
+      fell to between 400 and 450 fingers. The change was not taken.
+
+      The failures of these cuts, each with its cause and the fix that
+      followed:
+
+      - First cut: b's limiter in its linear region, a common mode that
+        fell. Fix: wider P devices and cascodes, b at half the density.
+      - Second cut: 1.98 V, 125 C missed at every count. Cause: the knee
+        near the rail, which the behavioural runs put at about 0.2 V
+        at most. Fix tried: the third cut.
+      - Third cut: the knee moved little on b and the cascode on a gave
+        way, and the loop's cliff fell below 450 fingers. Fix: none found
+        with a limiter, a cascode and a P device in series.
+      - The first DC decks printed nodes inside the switch by their top
+        names, so ngspice printed nothing and the parser failed. Fix:
+        the instance's node names.
+
+   6. A restore floor (a behavioural study, not a product netlist). A
+      pair's kick is the charge of its plates' swing, about C(b - a)/2 at
+      the join, so it scales with the supply. In the switch of the same
+      decks, a's restore paths (P and both selects) ended on an ideal
+      source at the supply less V_fix instead of on vss, or on vss where
+      the supply is below V_fix, so that the plates swing about V_fix at
+      every supply. H still held a to vss, and the held-passive twin used
+      the same switch, as the deck defines it. With V_fix = 1.6 V the high
+      band gave, in dB:
+
+      ======= ======= ====== ====== ====== ======
+      Process Supply  Temp.  Code 1 Code 2 Code 3
+      ======= ======= ====== ====== ====== ======
+      tt      1.8 V   27 C   6.08   7.55   7.94
+      tt      1.62 V  125 C  4.44   5.70   6.73
+      tt      1.98 V  -40 C  7.18   8.90   8.99
+      tt      1.62 V  -40 C  5.64   7.21   7.53
+      tt      1.98 V  125 C  5.52   6.92   7.74
+      ff      1.98 V  -40 C  9.01   9.60
+      ff      1.62 V  125 C  6.10   7.26
+      ff      1.62 V  -40 C  8.00   7.73
+      ff      1.98 V  125 C  6.77   8.09
+      ======= ======= ====== ====== ====== ======
+
+      The pairs fired on every period in each of these runs. With restore
+      code 3 at tt and 2 at ff the floor holds the high band at every tt
+      and ff crossing, and at tt the strongest code, the one that suited
+      1.62 V before, is now the best at every crossing. The floor's level
+      has the loop's narrow window, though: at tt with code 3, V_fix = 1.5 V gave
+      5.71 dB at 1.62 V, 125 C and V_fix = 1.7 V gave 3.60 dB at 1.8 V,
+      27 C with 7 of 10 firings, so V_fix must hold to a few percent over
+      process and temperature.
+
+      The low band loses with the floor. At tt with code 3 it gave 5.93,
+      6.21, 4.90, 6.41 and 5.97 dB (1.8 V, 27 C; 1.62 V, 125 C; 1.98 V,
+      -40 C; 1.62 V, -40 C; 1.98 V, 125 C) against 6.08, 5.60, 6.44, 5.88
+      and 6.81 dB shipped, and at ff with code 2 6.67, 4.97, 7.37 and
+      5.67 dB (1.62 V, -40 C; 1.62 V, 125 C; 1.98 V, -40 C; 1.98 V, 125 C)
+      against 6.27, 5.37, 7.53 and 5.21 dB. Without the floor, code 3 at
+      tt gave 6.72, 6.29, 6.94, 6.50 and 6.87 dB in the low band at the
+      same five points, so a floor used in the high band alone, with the
+      stronger codes, would hold the low band at tt as well. At ff, code 2
+      without the floor gave 6.74, 5.05, 7.55 and 5.20 dB at the four
+      points above, so the listed miss at 1.62 V, 125 C would fall by
+      0.32 dB.
+
+      The floor is not built. A transistor floor must sink the restore's
+      charge, about 3.5 mA on average and 10 mA at its peak for each
+      firing pair, and reach 0 V at 1.62 V. A pfet follower cannot pull
+      the node below its threshold (about 0.5 V) there, so it needs an
+      nfet sink under fast feedback, a V_fix that holds to a few percent
+      over process and temperature, and the band input. Being a change to
+      the architecture, it takes its independent review before it is
+      built.
+
    The high band's crossings stay open in signoff/pending. A mend needs a
-   kick that holds over the supply. The study above shows that a restore
-   which draws its charge evenly over the P window, on both plates, comes
-   close, but the loop's cliff leaves a window of about 6 % in restore
-   strength, so both plates' restores must hold their charge to a few
-   percent over supply, temperature and mismatch while their common mode
-   stays defined, or the plan's second-pair floor must widen the window.
-   Neither is built.
+   kick that holds over the supply. The studies above show that a restore
+   which draws a set current on both plates holds every tt crossing that
+   was run only if it keeps that current to within about 0.2 V of each
+   rail and to a few percent over supply and temperature, since the
+   loop's cliff leaves a window of about 6 % in restore strength. A
+   limiter, its cascode and a P device in series on 1.62 V reach neither
+   at 5 mA. A restore floor at the supply less 1.6 V, in the high band
+   alone, holds every tt and ff crossing of the high band and every tt
+   crossing of the low band in the behavioural study above, with restore
+   codes 3 (tt) and 2 (ff), but its level must hold to a few percent and
+   no transistor floor is built. The plan's second-pair floor, which would
+   widen the window, is not built either.
 
    In the low band the one pair fires on every other period at 1.8 V,
    27 C, and the crossings keep that pattern. At 1.62 V, 125 C on tt, V_SW

@@ -639,5 +639,5 @@ current limiter under each P switch, and worked its cases by hand.
      - At 1.62 V the limiters leave saturation, and gate kick-back and
        mirror error exceed the loop's window of about 6 %.
      - serious
-     - Not built. Limiting a alone, cascoded, still lost two crossings.
+     - Not built. Each cut, on a alone or on both plates, lost a crossing.
      - doc/design_notes.rst, Loop across the supply and temperature range.

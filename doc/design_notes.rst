@@ -1014,7 +1014,11 @@ Loop across the supply and temperature range (not met)
       firing pair, and reach 0 V at 1.62 V. A pfet follower cannot pull
       the node below its threshold (about 0.5 V) there, so it needs an
       nfet sink under fast feedback, a V_fix that holds to a few percent
-      over process and temperature, and the band input. Being a change to
+      over process and temperature, and the band input. By hand, a sink of
+      a few ohms at 1.62 V is a few hundred um of nfet with about 0.5 pF
+      on its gate, and turning it on within 1 ns of P takes about 0.5 mA
+      of bias, which with the 221 uA of ``iq`` passes the 400 uA limit
+      unless that bias is off while the damper is idle. Being a change to
       the architecture, it takes its independent review before it is
       built.
 

@@ -987,6 +987,11 @@ Loop across the supply and temperature range (not met)
       ff      1.98 V  125 C  6.77   8.09
       ======= ======= ====== ====== ====== ======
 
+      With the twin on the shipped switch instead, as a floor that only
+      sinks would leave it (H pulls the floor's node to vss through P),
+      codes 3 (tt) and 2 (ff) gave 7.81, 6.70, 8.72, 7.50, 7.38, 9.46,
+      7.24, 7.75 and 7.81 dB in the table's order.
+
       The pairs fired on every period in each of these runs. With restore
       code 3 at tt and 2 at ff the floor holds the high band at every tt
       and ff crossing, and at tt the strongest code, the one that suited

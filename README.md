@@ -174,7 +174,7 @@ Four planted faults check the checks. Each is a patch that signoff applies to a 
 
 ## Run time
 
-The last clean-clone CI run (`make bench BAND=high CORNER=tt` on a clone with no `build/` and an empty HOME, then `.ci/run` in the same clone, with no `../shared` beside it, on the commit before this paragraph was written; the netlists are those of the commit that added the crossing rows) took 53 min 14 s on 8 cores and passed: pytest passed 124 tests, `signoff/caulkrail.toml` and `caulkrail_detector.toml` ended SIGNOFF OPEN with every failing item on the pending list, bias, delay line and driver ended SIGNOFF PASS, and the four planted faults were caught. `make bench` took 3 min 24 s, since at tt it also runs the four crossing rows of the high band. The table below is from an earlier clean-clone run of 41 min 51 s, before the phase input and the crossing rows.
+The last clean-clone CI run (`make bench BAND=high CORNER=tt` on a clone with no `build/` and an empty HOME, then `.ci/run` in the same clone, with no `../shared` beside it, on the commit before this paragraph was written; the netlists are those of the commit that added the crossing rows) took 52 min 42 s on 8 cores and passed: pytest passed 124 tests, `signoff/caulkrail.toml` and `caulkrail_detector.toml` ended SIGNOFF OPEN with every failing item on the pending list, bias, delay line and driver ended SIGNOFF PASS, and the four planted faults were caught. `make bench` took 4 min 30 s, with the Python packages and the layout made first, since at tt it also runs the four crossing rows of the high band. The table below is from an earlier clean-clone run of 41 min 51 s, before the phase input and the crossing rows.
 
 | Bench | Runs | Time per run | CPU-minutes |
 |---|---|---|---|

@@ -861,8 +861,8 @@ Loop across the supply and temperature range (not met)
       cascode on a, and an lvt pfet limiter of 4 x 0.5 um fingers under an
       lvt cascode on b, each behind its P device. One bias block for the
       three switches copied vbn through cascoded copies into a cascoded
-      nfet diode and a cascoded pfet diode, and set each cascode's gate
-      from a replica diode over a resistor. It adds about 80 uA to the
+      pfet diode, copied that into a cascoded nfet diode, and set each
+      cascode's gate from a replica diode over a resistor. It adds about 80 uA to the
       supply current (the deck's operating point). DC runs of the switch
       with the bias block at tt read each plate's current at 0.9, 0.5, 0.3
       and 0.2 V from its rail over the supply and temperature crossings.

@@ -862,8 +862,8 @@ Loop across the supply and temperature range (not met)
       lvt cascode on b, each behind its P device. One bias block for the
       three switches copied vbn through cascoded copies into a cascoded
       pfet diode, copied that into a cascoded nfet diode, and set each
-      cascode's gate from a replica diode over a resistor. It adds about 80 uA to the
-      supply current (the deck's operating point). DC runs of the switch
+      cascode's gate from a replica diode over a resistor. It adds about
+      80 uA to the supply current (the deck's operating point). DC runs of the switch
       with the bias block at tt read each plate's current at 0.9, 0.5, 0.3
       and 0.2 V from its rail over the supply and temperature crossings.
 
@@ -928,8 +928,7 @@ Loop across the supply and temperature range (not met)
       76 to 93 % of its 0.9 V current at 0.2 V from the rail on a and 65
       to 78 % on b, the weaker at 125 C, like a knee of 0.2 to 0.3 V,
       because the P device, the cascode and the limiter each need their
-      own drop. A
-      third cut lowered each drop (P devices 144 and 640 um, limiters at
+      own drop. A third cut lowered each drop (P devices 144 and 640 um, limiters at
       half the density, cascodes nearer their limiters). It held 90 to
       93 % on a and 74 to 85 % on b at 0.2 V, but a's current then fell
       by 5 to 7 % from 0.9 to 0.3 V, the cascode no longer holding its
@@ -996,8 +995,8 @@ Loop across the supply and temperature range (not met)
       code 3 at tt and 2 at ff the floor holds the high band at every tt
       and ff crossing, and at tt the strongest code, the one that suited
       1.62 V before, is now the best at every crossing. The floor's level
-      has the loop's narrow window, though: at tt with code 3, V_fix = 1.5 V gave
-      5.71 dB at 1.62 V, 125 C and V_fix = 1.7 V gave 3.60 dB at 1.8 V,
+      has the loop's narrow window, though: at tt with code 3,
+      V_fix = 1.5 V gave 5.71 dB at 1.62 V, 125 C and V_fix = 1.7 V gave 3.60 dB at 1.8 V,
       27 C with 7 of 10 firings, so V_fix must hold to a few percent over
       process and temperature.
 
@@ -1026,6 +1025,24 @@ Loop across the supply and temperature range (not met)
       unless that bias is off while the damper is idle. Being a change to
       the architecture, it takes its independent review before it is
       built.
+
+      The failures of this study, each with its cause and the fix that
+      followed:
+
+      - The first runs drove the twin through the study's switch, whose
+        ideal floor source fought H through P, so the twin read 2 to 4.5 %
+        more peak-to-peak than with the shipped switch. Fix: the twin on
+        the shipped switch, as a floor that only sinks would leave it
+        (the figures after the table).
+      - V_fix = 1.5 V lost 1.62 V, 125 C and 1.7 V lost 1.8 V, 27 C.
+        Cause: the kick's window of a few percent, now in the floor's
+        level. Fix, not built: a V_fix trimmed and held over temperature.
+      - The low band lost up to 1.5 dB against the shipped codes with the
+        floor at tt. Cause: the floor cuts the one pair's swing, which the
+        low band needs. Fix, not built: the floor in the high band alone.
+      - The first loop decks saved the gate lines and fire under instance
+        names one level too deep, so ngspice wrote no waveform file. Fix:
+        the nets' own names.
 
    The high band's crossings stay open in signoff/pending. A mend needs a
    kick that holds over the supply. The studies above show that a restore

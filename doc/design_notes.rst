@@ -1044,6 +1044,150 @@ Loop across the supply and temperature range (not met)
         names one level too deep, so ngspice wrote no waveform file. Fix:
         the nets' own names.
 
+   7. A restore floor with a level made from the 10 uA reference, and a
+      transistor sink for it (a study, not a product netlist). An
+      independent review of the floor as a product change
+      (doc/design_review.rst, Seventh review) worked its faults by hand.
+      A level set by the reference through res_high_po follows that
+      resistor's spread (325 ohm per square, +45 and -48 at the high and
+      low passives), so untrimmed it cannot hold the window of about
+      0.1 V. H closing from the floor onto vss steps the rail by about
+      22 mV at 1.98 V and can restart the loop on a quiet tail. A
+      follower left biased while idle draws milliamps from the quiet
+      rail. The floor had not been run at ss, and a feed-forward from one
+      pair's P line misfires when that pair is off. The runs below take
+      up the level, the sink and the gating, on the same decks as
+      attempt 6, each with the process, passives, supply and temperature
+      of its crossing and restore code 3 at tt and 2 at ff.
+
+      Two levels were first held by an ideal buffer. The first, I·R, is
+      10 uA through 491 um of 1 um res_high_po. The second is 10 uA
+      through 236 um of the same resistor in series with a
+      diode-connected 2 x 1 um nfet, whose falling V_GS cancels most of
+      the resistor's drift. The sink is a flipped-voltage follower on
+      each pair's own floor node fl, on which a's restore paths and H's
+      nfet both end. A 300 um nfet sinks fl to vss, with its gate pulled
+      up by 1 mA. An lvt follower of 100 fingers of 2 um runs from that
+      gate to fl, and its gate vin sets the level. The ungated cut took
+      vin from a one-finger replica of the follower at 10 uA on the
+      resistor-and-diode level, fed with ideal 10 and 20 uA currents,
+      stayed on throughout and drove the twin through the shipped switch.
+      The gated cut turns each pair's follower and its 1 mA on only while
+      that pair's H is off in the high band. At other times a weak pfet
+      pulls the sink's gate to vdd, so fl falls to vss after the pair
+      goes idle. It takes its currents from copies of vbn and drives the
+      twin through the same circuit, whose pairs are all idle with fl at
+      vss. The direct level drops the supply by 10 uA (a copy of vbn)
+      through 285 um of the resistor to vin, so that the follower's own
+      V_GS, which falls with temperature, takes the place of the diode.
+      DC runs from 1.8 V gave each level in volts (the direct level with
+      the follower at 1 mA):
+
+      ======================= ======= ======= ======= ======= =======
+      Level                   tt      tt      tt      ff      ss
+                              -40 C   27 C    125 C   27 C    27 C
+      ======================= ======= ======= ======= ======= =======
+      I·R                     1.553   1.599   1.697   1.378   1.800
+      I·R and the nfet diode  1.596   1.598   1.617   1.491   1.696
+      Direct, 285 um          1.631   1.613   1.607   1.460   1.745
+      Direct, 333 um                                  1.566
+      ======================= ======= ======= ======= ======= =======
+
+      The high band gave, in dB (the direct level on 285 um at tt and on
+      333 um at ff):
+
+      ======= ======= ====== ======== ======== ======== ======== ========
+      Process Supply  Temp.  I·R,     I·R and  Ungated  Gated    Gated
+                             ideal    diode,   sink     sink     sink,
+                             buffer   ideal                      direct
+                                      buffer                     level
+      ======= ======= ====== ======== ======== ======== ======== ========
+      tt      1.8 V   27 C   7.77     7.86     8.06     7.78     7.74
+      tt      1.62 V  125 C  6.88     6.55     6.44     **4.76** 6.24
+      tt      1.98 V  -40 C  8.62     7.70     8.05     7.51     7.51
+      tt      1.62 V  -40 C  6.83     6.73     7.02     6.87     7.01
+      tt      1.98 V  125 C  6.54     7.65     7.69     7.60     7.53
+      ff      1.98 V  -40 C  6.81     9.30     9.56     9.40     9.42
+      ff      1.62 V  125 C  **5.89** 6.02     6.14     **5.27** 6.39
+      ff      1.62 V  -40 C  6.03     7.77     7.90     7.70     8.37
+      ff      1.98 V  125 C  6.31     7.18     7.74     7.41     7.70
+      ======= ======= ====== ======== ======== ======== ======== ========
+
+      The pairs fired on every period in each of these runs. The gated
+      sink on the direct level holds every tt and ff crossing of the
+      high band, with the twin through the same circuit. On 285 um at ff
+      it gave 9.13, 5.22, 7.46 and 6.43 dB in the table's order, since
+      that level is 1.46 V there, so the resistor must be about 17 %
+      longer at ff. The saved nodes of the gated cut on the
+      resistor-and-diode level (the level node rb, pair 0's fl, the
+      sink's gate and a0) show why it lost the two hot low-supply
+      crossings. At tt, 1.62 V, 125 C, rb stays near 0.18 V and fl near
+      0.17 V, where both should be near vss, because rb's sink, a copy of
+      vbn, leaves saturation and the chain's current falls. With ideal
+      currents rb reads 0.044 V there and the cut gives 6.24 dB. At ff,
+      rb reads 0.156 V even with ideal currents, because that chain
+      drops only 1.49 V at ff (5.87 dB). The direct level has no sink
+      near vss, since vin sits a V_GS above fl. The twin driven through
+      the same circuit rings about 2 % less than on the shipped switch
+      (189.2 against 192.8 mV peak-to-peak at ff, 1.62 V, 125 C), which
+      takes about 0.2 dB off every figure.
+
+      The step deck (``signoff sim signoff/caulkrail.toml step --corner
+      tt``, high band) with the gated sink on the direct level gave no
+      late firings (none shipped, and none with restore code 3 alone) and
+      ring2_db -3.64 dB (-3.33 dB shipped, -4.11 dB with code 3 alone).
+      At trim code 0 it gave 15 late firings, as shipped. So a pair going
+      idle, with H closing onto fl and fl then falling to vss, did not
+      restart the loop there. The quiet-rail current, the start-up, the
+      other benches and the ss corners were not run.
+
+      The low band, with each pair's sink held fully on in series with
+      a's paths, as the floor would leave it there, gave 6.76, 6.34,
+      6.98, 6.54 and 6.83 dB at tt with restore code 3 (1.8 V, 27 C;
+      1.62 V, 125 C; 1.98 V, -40 C; 1.62 V, -40 C; 1.98 V, 125 C), which
+      holds every tt crossing. At ff with code 2 it gave 7.55, 5.10, 6.77
+      and 5.25 dB (1.98 V, -40 C; 1.62 V, 125 C; 1.62 V, -40 C; 1.98 V,
+      125 C), so the listed miss at 1.62 V, 125 C would fall by 0.27 dB
+      from the 5.37 dB shipped. With the shipped codes and the sink in
+      series it gave 6.12 dB at tt, 1.8 V, 27 C (6.08 dB without it),
+      and 5.31 and 4.90 dB at ff, 1.62 V and 1.98 V, 125 C (5.37 and
+      5.21 dB without it).
+
+      The change was not taken. The failures of this study, each with
+      its cause and the fix that followed:
+
+      - First sink cut, with a 42 um follower and a 0.42 um replica: fl
+        sat 40 to 80 mV above its level (0.24 V at 1.8 V, 27 C and
+        0.08 V at 1.62 V, 125 C), and tt gave 6.86, 5.23, 8.99, 5.29 and
+        7.45 dB. Cause: the narrow replica's threshold differs from the
+        wide follower's. Fix: replica and follower of the same 2 um
+        fingers.
+      - A 0.1 pF feed-forward from the P gate line to the sink's gate:
+        7.79 and 5.62 dB at 1.8 V, 27 C and 1.62 V, 125 C, against 8.06
+        and 6.44 dB without it, and 0.2 pF with a 600 um sink gave 5.40
+        and 4.32 dB. The sink's gate dipped lower (0.64 against 0.69 V
+        at its lowest) and a was restored less far (0.45 against 0.37 V
+        at its lowest), because the capacitor couples P's falling edge
+        at S as well as its rising edge. Fix: no feed-forward.
+      - A level of 1.65 V: 8.36 dB at 1.8 V, 27 C, but 3.88 dB at
+        1.98 V, -40 C with 9 of 10 firings. Cause: the kick's window.
+        Fix: 1.6 V.
+      - Gated cut on the resistor-and-diode level: 4.76 and 5.27 dB at
+        the hot low-supply crossings. Cause: the level node's sink leaves
+        saturation near vss (above). Fix: the direct level.
+      - The direct level on 285 um at ff: 5.22 dB at 1.62 V, 125 C.
+        Cause: res_high_po's low corner puts the level at 1.46 V. Fix
+        in the study: 333 um at ff. A product needs that step from a
+        trim, for example the restore code.
+      - Restore codes 3 and 2 in the low band: the listed miss at ff,
+        1.62 V, 125 C falls by 0.27 dB. Cause: at ff the low band wants
+        the weaker restore. Fix, not built: the two extra code steps in
+        the high band alone, with the shipped codes kept.
+      - The sink in series with a's paths in the low band: 4.90 dB at
+        ff, 1.98 V, 125 C against 5.21 dB. Cause: its 5 ohm or so slows
+        the low band's restore. Fix, not built: a wider path from fl to
+        vss, on in the low band.
+
    The high band's crossings stay open in signoff/pending. A mend needs a
    kick that holds over the supply. The studies above show that a restore
    which draws a set current on both plates holds every tt crossing that
@@ -1052,11 +1196,15 @@ Loop across the supply and temperature range (not met)
    loop's cliff leaves a window of about 6 % in restore strength. A
    limiter, its cascode and a P device in series on 1.62 V reach neither
    at 5 mA. A restore floor at the supply less 1.6 V, in the high band
-   alone, holds every tt and ff crossing of the high band and every tt
-   crossing of the low band in the behavioural study above, with restore
-   codes 3 (tt) and 2 (ff), but its level must hold to a few percent and
-   no transistor floor is built. The plan's second-pair floor, which would
-   widen the window, is not built either.
+   alone, with restore codes 3 (tt) and 2 (ff), holds every tt and ff
+   crossing of the high band, held ideally and, in attempt 7, on a gated
+   transistor sink whose level is the 10 uA reference through a
+   res_high_po resistor, made about 17 % longer at ff. Attempt 7 ran only
+   the suppression and step decks. The quiet-rail current, the start-up, the
+   other benches, the ss corners and mismatch were not run, and the low
+   band needs the shipped restore codes and a bypass around the sink,
+   which are not built. The plan's second-pair floor, which would widen
+   the window, is not built either.
 
    In the low band the one pair fires on every other period at 1.8 V,
    27 C, and the crossings keep that pattern. At 1.62 V, 125 C on tt, V_SW

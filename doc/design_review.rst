@@ -620,11 +620,12 @@ pp high whatever ph does, and S still waits for pp.
      - Not budgeted yet.
      - ``suppression`` over mismatch samples: not run for this change.
 
-Seventh review, a current-limited restore (not built)
------------------------------------------------------
+Seventh review, a restore that holds over the supply (not built)
+----------------------------------------------------------------
 
 An independent reviewer read the specification, the plan and a proposed
-current limiter under each P switch, and worked its cases by hand.
+current limiter under each P switch, and worked its cases by hand. A second
+independent reviewer did the same for a proposed restore floor on plate a.
 
 .. list-table::
    :header-rows: 1
@@ -636,8 +637,8 @@ current limiter under each P switch, and worked its cases by hand.
      - Fix
      - Covered by
    * - 56
-     - At 1.62 V the limiters leave saturation, and gate kick-back and
-       mirror error exceed the loop's window of about 6 %.
+     - Limiters leave saturation at 1.62 V. An I·R floor misses 0.1 V
+       over process, and H closing from it steps the rail.
      - serious
-     - Not built. Each cut, on a alone or on both plates, lost a crossing.
+     - Not built. Each cut lost a crossing.
      - doc/design_notes.rst, Loop across the supply and temperature range.

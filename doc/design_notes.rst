@@ -1153,6 +1153,29 @@ Loop across the supply and temperature range (not met)
       and 5.31 and 4.90 dB at ff, 1.62 V and 1.98 V, 125 C (5.37 and
       5.21 dB without it).
 
+      A last cut kept the shipped restore codes (1 at tt, 0 at ff) and
+      added the two code steps in the high band alone, as a third select
+      path on each plate like bit 1 whose select takes band. It gave
+      each pair a 1500 um nfet from fl to vss, on in the low band, and a
+      48 um segment on top of the level's resistor, shorted by a pfet
+      while rtrim0 is high, so that the level's resistor is 333 um at
+      ff's code 0 and 285 um at tt's code 1. The high band gave 7.87,
+      6.16, 7.59, 7.17 and 7.48 dB at tt and 9.28, 6.29, 8.30 and
+      7.65 dB at ff, in the table's order, which holds every crossing.
+      The low band gave 6.06, 5.56, 6.43, 5.87 and 6.73 dB at tt (1.8 V,
+      27 C; 1.62 V, 125 C; 1.98 V, -40 C; 1.62 V, -40 C; 1.98 V, 125 C),
+      within 0.08 dB of the shipped figures, and 7.48, 4.96, 6.28 and
+      4.79 dB at ff (1.98 V, -40 C; 1.62 V, 125 C; 1.62 V, -40 C; 1.98 V,
+      125 C), so both listed misses at ff and 125 C fall by about
+      0.4 dB. Without the third select path the low band gave 5.14 and
+      4.80 dB at those two points, so most of the loss does not come from
+      the extra load on the P gate lines. The twin through the same
+      circuit rings 1.5 % less there than on the shipped switch
+      (169.5 against 172.1 mV), which explains 0.13 dB of it. The rest
+      was not traced. The quiet-rail current of this cut, from the iq
+      deck at tt, is 240.8 uA against 220.5 uA shipped, the level's two
+      10 uA branches taking the difference.
+
       The change was not taken. The failures of this study, each with
       its cause and the fix that followed:
 
@@ -1181,12 +1204,16 @@ Loop across the supply and temperature range (not met)
         trim, for example the restore code.
       - Restore codes 3 and 2 in the low band: the listed miss at ff,
         1.62 V, 125 C falls by 0.27 dB. Cause: at ff the low band wants
-        the weaker restore. Fix, not built: the two extra code steps in
-        the high band alone, with the shipped codes kept.
+        the weaker restore. Fix tried: the two extra code steps in the
+        high band alone, with the shipped codes kept, in the last cut.
       - The sink in series with a's paths in the low band: 4.90 dB at
         ff, 1.98 V, 125 C against 5.21 dB. Cause: its 5 ohm or so slows
-        the low band's restore. Fix, not built: a wider path from fl to
-        vss, on in the low band.
+        the low band's restore. Fix tried: a 1500 um path from fl to vss
+        in the low band, in the last cut.
+      - The last cut in the low band at ff: 4.96 and 4.79 dB at 1.62 V
+        and 1.98 V, 125 C against 5.37 and 5.21 dB. Cause: 0.13 dB from
+        the twin, the rest not traced. Fix, not built: a's restore
+        paths ending on vss in the low band, as shipped.
 
    The high band's crossings stay open in signoff/pending. A mend needs a
    kick that holds over the supply. The studies above show that a restore
@@ -1200,10 +1227,10 @@ Loop across the supply and temperature range (not met)
    crossing of the high band, held ideally and, in attempt 7, on a gated
    transistor sink whose level is the 10 uA reference through a
    res_high_po resistor, made about 17 % longer at ff. Attempt 7 ran only
-   the suppression and step decks. The quiet-rail current, the start-up, the
-   other benches, the ss corners and mismatch were not run, and the low
-   band needs the shipped restore codes and a bypass around the sink,
-   which are not built. The plan's second-pair floor, which would widen
+   the suppression, step and iq decks. The start-up, the other benches,
+   the ss corners and mismatch were not run, and with the floor's paths in
+   place the low band loses about 0.4 dB at ff and 125 C, where it already
+   misses. The plan's second-pair floor, which would widen
    the window, is not built either.
 
    In the low band the one pair fires on every other period at 1.8 V,

@@ -1138,8 +1138,8 @@ Loop across the supply and temperature range (not met)
       ring2_db -3.64 dB (-3.33 dB shipped, -4.11 dB with code 3 alone).
       At trim code 0 it gave 15 late firings, as shipped. So a pair going
       idle, with H closing onto fl and fl then falling to vss, did not
-      restart the loop there. The quiet-rail current, the start-up, the
-      other benches and the ss corners were not run.
+      restart the loop there. The start-up, the other benches and the ss
+      corners were not run for any cut of this study.
 
       The low band, with each pair's sink held fully on in series with
       a's paths, as the floor would leave it there, gave 6.76, 6.34,

@@ -1230,8 +1230,8 @@ Loop across the supply and temperature range (not met)
    the suppression, step and iq decks. The start-up, the other benches,
    the ss corners and mismatch were not run, and with the floor's paths in
    place the low band loses about 0.4 dB at ff and 125 C, where it already
-   misses. The plan's second-pair floor, which would widen
-   the window, is not built either.
+   misses. The plan's second-pair floor, which would widen the window, is
+   not built either.
 
    In the low band the one pair fires on every other period at 1.8 V,
    27 C, and the crossings keep that pattern. At 1.62 V, 125 C on tt, V_SW

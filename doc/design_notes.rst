@@ -1179,6 +1179,11 @@ Loop across the supply and temperature range (not met)
       The change was not taken. The failures of this study, each with
       its cause and the fix that followed:
 
+      - The level of I·R alone, on an ideal buffer: 5.89 dB at ff,
+        1.62 V, 125 C. Cause: that level is 1.38 V at ff and 1.70 V at
+        tt, 125 C, the resistor's process spread and drift. Fix: an nfet
+        diode in series, then the direct level with a longer resistor at
+        ff.
       - First sink cut, with a 42 um follower and a 0.42 um replica: fl
         sat 40 to 80 mV above its level (0.24 V at 1.8 V, 27 C and
         0.08 V at 1.62 V, 125 C), and tt gave 6.86, 5.23, 8.99, 5.29 and

@@ -96,11 +96,16 @@ layout-plots: gds
 	  klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/layout_$$block.png -r layout/plot_layout.py || exit 1; \
 	done
 
+# at most six runs at once: each en_latch run holds about 8.3 GB while its 65
+# copies are set up, and eight runs at once with two other simulations beside
+# them ran the machine's 24 GB out of memory
+SIGNOFF_JOBS ?= 6
+
 test: $(READY) gds
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -25,7 +25,7 @@ Rend 0 enr 1k
 
 * restacked pair
 Xds vdds 0 fire ens 0 sns sps pns pps hns hps caulkrail_driver
-Xss vdds 0 as bs sns sps pns pps hns hps 0 0 caulkrail_switch
+Xss vdds 0 as bs sns sps pns pps hns hps 0 0 0 0 caulkrail_switch
 XC1s vdds as sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2s bs 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 * estimated bottom-plate and wiring load where C1's bottom plate moves
@@ -33,7 +33,7 @@ Cpas as 0 1p
 
 * held-passive reference pair, en = 0
 Xdr vddr 0 fire enr 0 snr spr pnr ppr hnr hpr caulkrail_driver
-Xsr vddr 0 ar br snr spr pnr ppr hnr hpr 0 0 caulkrail_switch
+Xsr vddr 0 ar br snr spr pnr ppr hnr hpr 0 0 0 0 caulkrail_switch
 XC1r vddr ar sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2r br 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 * estimated bottom-plate and wiring load, as on the restacked pair

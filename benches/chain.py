@@ -69,7 +69,7 @@ Xdelay rail 0 band dtrim0 dtrim1 dtrim2 vbp vbn det fire caulkrail_delay
 
 * one pair restacks; the other two drivers load fire as in the top level
 Xdrv rail 0 fire en ph sn sp pn pp hn hp caulkrail_driver
-Xsw rail 0 a b sn sp pn pp hn hp 0 0 caulkrail_switch
+Xsw rail 0 a b sn sp pn pp hn hp 0 0 0 0 caulkrail_switch
 XC1 rail a sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 b 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cwa a 0 1p

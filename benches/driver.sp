@@ -17,7 +17,7 @@ Ren ensrc en 1k
 
 * driver with its switch and MIM pair as the load
 Xdrv vdd 0 fire en 0 sn sp pn pp hn hp caulkrail_driver
-Xsw vdd 0 a b sn sp pn pp hn hp 0 0 caulkrail_switch
+Xsw vdd 0 a b sn sp pn pp hn hp 0 0 0 0 caulkrail_switch
 XC1 vdd a sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 b 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 * estimated bottom-plate and wiring load where C1's bottom plate moves

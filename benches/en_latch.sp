@@ -32,7 +32,7 @@ Vfire fsrc 0 PULSE(0 {vdd} {t_first-tedge/2} {tedge} {tedge} {width-tedge} {peri
 Rfire fsrc fire 200
 Ven ensrc 0 PWL(0 {vdd*(1-en_rise)} {t_write+offset-ten/2} {vdd*(1-en_rise)} {t_write+offset+ten/2} {vdd*en_rise})
 Ren ensrc en 1k
-Xsw vdd 0 a b sn sp pn pp hn hp 0 0 caulkrail_switch
+Xsw vdd 0 a b sn sp pn pp hn hp 0 0 0 0 caulkrail_switch
 XC1 vdd a sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 b 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 * estimated bottom-plate and wiring load where C1's bottom plate moves

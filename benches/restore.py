@@ -26,6 +26,7 @@ DECK = """caulkrail restore, one pair restored through P from the series state
 .temp {temp}
 .param vdd={vdd}
 .param rcode=0
+.param band={band}
 .csparam vddv={{vdd}}
 
 * rail through its strap, stiff enough that the pair alone moves a and b
@@ -44,8 +45,12 @@ Vr1 r1in 0 {{vdd*floor(rcode/2)}}
 Rr0 r0in rtrim0 1k
 Rr1 r1in rtrim1 1k
 
+* band, with the floor node held at vss
+Vband bandin 0 {{band*vdd}}
+Rband bandin band 1k
+
 Xdrv rail 0 fire en 0 sn sp pn pp hn hp caulkrail_driver
-Xsw rail 0 a b sn sp pn pp hn hp rtrim0 rtrim1 caulkrail_switch
+Xsw rail 0 a b sn sp pn pp hn hp rtrim0 rtrim1 band 0 caulkrail_switch
 XC1 rail a sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 b 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Cwa a 0 1p
@@ -88,12 +93,16 @@ TABLE_REASON = (
 SimulationError = trim_table.SimulationError
 
 
-def run_codes(header, netlist, workdir, codes=CODES, temp=27.0, vdd=1.8):
-    """Restore time constant of a and of b, in ns, for each restore code, at the trim point unless told."""
-    name = "restore"
-    print(f"restore: restore codes {list(codes)}", flush=True)
+def run_codes(header, netlist, workdir, codes=CODES, temp=27.0, vdd=1.8, band=0):
+    """Restore time constant of a and of b, in ns, for each restore code, at the trim point unless told.
+
+    The trim is taken in the low band, where the restore ends on vss; the high
+    band's bypass makes every code two steps stronger.
+    """
+    name = "restore" if band == 0 else "restore_high"
+    print(f"restore: restore codes {list(codes)}, {'high' if band else 'low'} band", flush=True)
     text = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                      codes=" ".join(str(c) for c in codes), temp=temp, vdd=vdd)
+                      codes=" ".join(str(c) for c in codes), temp=temp, vdd=vdd, band=band)
     log = trim_table.run_deck(workdir, name, text)
     taus = {}
     for line in log.splitlines():

@@ -4,6 +4,8 @@ caulkrail suppression against the held-passive twin
 .include ../spice/caulkrail_delay.sp
 .include ../spice/caulkrail_driver.sp
 .include ../spice/caulkrail_switch.sp
+.include ../spice/caulkrail_floor.sp
+.include ../spice/caulkrail_sink.sp
 .include ../spice/caulkrail.sp
 .include rail.sp
 .include settings.sp

@@ -20,7 +20,7 @@ Ecm cm 0 x 0 {vdd}
 Va a cm {dv/2}
 Vb cm b {dv/2}
 
-Xs vdd 0 a b sn sp pn pp hn hp 0 0 caulkrail_switch
+Xs vdd 0 a b sn sp pn pp hn hp 0 0 0 0 caulkrail_switch
 
 .control
 dc Vx 0 1 0.01

@@ -114,7 +114,7 @@ DIAGRAM = """\
            │ detector    ├────►│ delay line ├────┬───►│ driver ×3   ├──────►│ switch ×3  │     ─┬─ C1, 50 pF
            │ level and   │     │            │    │    │ en latch,   │       │ S: a to b  ├──────┘ a
            │ phase paths │     └────────────┘    │    │ non-overlap │       │ P, H: a to │        one of 3 pairs
-           └─────────────┘        ▲  ▲    ▲      │    └─────────────┘       │ vss and b  ├──────┐ b
+           └─────────────┘        ▲  ▲    ▲      │    └─────────────┘       │ floor, b   ├──────┐ b
              ▲   ▲   ▲        vbp │  │vbn │      │           ▲              │ to vdd     │     ─┴─
              │   │   │ioff        │  │    │      │           │              └────────────┘     ─┬─ C2, 50 pF
              │   │   │       ┌────┴──┴──┐ │      │           │                    ▲             │
@@ -639,7 +639,11 @@ def write(args):
         "phase and a small one on its level. The delay line places the restack at the trough, each driver "
         "latches its enable only while its pair is idle and makes the non-overlapping switch phases (S joins "
         "the pair in series, P restores it through the trimmed resistor, H holds it as low-resistance decap), "
-        "and caulkrail_ctrl holds the settings behind an APB-style port.")
+        "and caulkrail_ctrl holds the settings behind an APB-style port. In the high band P takes plate a to a "
+        "floor at the supply less about 1.6 V instead of to vss, and restores two trim steps stronger, so that "
+        "a pair's kick holds over the supply range. The floor's level comes from the 10 uA reference through a "
+        "resistor (caulkrail_floor), and each pair's sink holds it only while that pair fires (caulkrail_sink). "
+        "In the low band, and whenever H holds a pair, the floor is at vss.")
     add("")
     add("```")
     add(DIAGRAM.rstrip("\n"))

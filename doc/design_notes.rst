@@ -638,7 +638,8 @@ Loop across the supply and temperature range (not met)
    and the last two columns move that code by one step. The shipped
    figures of the low band at 1.8 V, 27 C and of ff_cold come from the
    sign-off run of the same netlists. All are in dB, and a bold figure
-   misses 6 dB.
+   misses 6 dB. These runs and attempts 1 to 7 are of the circuit before
+   the restore floor of attempt 8, whose figures are given there.
 
    ======= ======= ====== ==== ========== ============ ============
    Process Supply  Temp.  Band Shipped    Restore one  Restore one
@@ -1220,23 +1221,93 @@ Loop across the supply and temperature range (not met)
         the twin, the rest not traced. Fix, not built: a's restore
         paths ending on vss in the low band, as shipped.
 
-   The high band's crossings stay open in signoff/pending. A mend needs a
-   kick that holds over the supply. The studies above show that a restore
-   which draws a set current on both plates holds every tt crossing that
-   was run only if it keeps that current to within about 0.2 V of each
-   rail and to a few percent over supply and temperature, since the
-   loop's cliff leaves a window of about 6 % in restore strength. A
-   limiter, its cascode and a P device in series on 1.62 V reach neither
-   at 5 mA. A restore floor at the supply less 1.6 V, in the high band
-   alone, with restore codes 3 (tt) and 2 (ff), holds every tt and ff
-   crossing of the high band, held ideally and, in attempt 7, on a gated
-   transistor sink whose level is the 10 uA reference through a
-   res_high_po resistor, made about 17 % longer at ff. Attempt 7 ran only
-   the suppression, step and iq decks. The start-up, the other benches,
-   the ss corners and mismatch were not run, and with the floor's paths in
-   place the low band loses about 0.4 dB at ff and 125 C, where it already
-   misses. The plan's second-pair floor, which would widen the window, is
-   not built either.
+   8. The floor built (spice/caulkrail_floor.sp, the level, and
+      spice/caulkrail_sink.sp, one sink for each pair). It is the gated
+      sink of attempt 7 on the direct level, with the level's restore-code
+      tap, and three changes found by runs of the same study decks, each
+      with the process, passives, supply and temperature of its crossing.
+      The low band's shipped figures at ff, 125 C are 5.37 dB (1.62 V) and
+      5.21 dB (1.98 V).
+
+      - The low-band path from fl to vss caused most of the low band's
+        loss. Its 1500 um gate, switched from the die rail by a small
+        inverter, is a series RC across the rail that damps the ring by
+        about 1 %. Taken out, with a's paths and H on vss, the twin read
+        172.0 mV against 170.2 mV and the pair 5.36 dB against 5.20 dB at
+        1.62 V. Its gate is now driven through a 0.42 x 2 um pfet, which
+        holds it on in the low band without that load.
+      - The third select path cost 0.33 dB at 1.98 V, 125 C (4.88 against
+        5.20 dB with the level alone in place), by loading both P gate
+        lines. The two steps now come from a bypass across each base
+        path's poly, switched by band, which loads neither line. A switch
+        alone across 60 ohm of that poly (112 and 440 um) gave 6.18 dB at
+        tt, 1.62 V, 125 C but 3.63 dB at 1.98 V, -40 C, where the switch
+        is strongest, and at half that width 5.84 and 7.73 dB. With a
+        20 ohm switch in series with 115, 105 and 95 ohm of poly, tt gave
+        5.98, 6.08 and 6.18 dB at 1.62 V, 125 C and 7.71, 7.59 and 3.55 dB
+        at 1.98 V, -40 C. 105 ohm is built.
+      - H on fl, with the sink's 300 um nfet alone holding fl in the low
+        band, gave 5.12 dB at 1.62 V, the held pairs' extra resistance
+        damping the twin (168.4 mV). With the weakly driven 1500 um path,
+        H on fl gave 5.32 and 5.16 dB and H on vss 5.35 and 5.06 dB at
+        1.62 and 1.98 V. H ends on fl, as the review's case of H closing
+        onto vss asks.
+
+      The sign-off run of signoff/caulkrail.toml on these netlists
+      (detector, switches, floor and sinks on the schematic, bias, delay
+      line and drivers extracted) gave, in dB:
+
+      ======= ======= ====== ======== ======== ======== ========
+      Process Supply  Temp.  High     High,    Low      Low,
+                             band     before   band     before
+      ======= ======= ====== ======== ======== ======== ========
+      tt      1.8 V   27 C   7.87     8.01     6.04     6.08
+      tt      1.62 V  125 C  6.08     4.59     **5.55** 5.60
+      tt      1.98 V  -40 C  7.59     4.24     6.39     6.44
+      tt      1.62 V  -40 C  6.53     5.83     **5.85** 5.88
+      tt      1.98 V  125 C  7.47     8.23     6.77     6.81
+      ff      1.98 V  -40 C  9.22     9.93     7.49     7.53
+      ff      1.62 V  125 C  6.07     4.82     **5.32** 5.37
+      ff      1.62 V  -40 C  8.33     6.22     6.25     6.27
+      ff      1.98 V  125 C  7.47     7.97     **5.05** 5.21
+      ss      1.62 V  125 C  **5.67** 4.31     6.36     6.42
+      ss      1.62 V  -40 C  6.96     5.43     7.06     7.11
+      ======= ======= ====== ======== ======== ======== ========
+
+      Every tt and ff crossing of the high band now holds, and so does
+      ss_cold, where the two extra restore steps act alone, since the
+      floor sits at vss at 1.62 V. The low band loses 0.02 to 0.06 dB at
+      every point but ff, 1.98 V, 125 C, where it loses 0.16 dB. The
+      floor's parts are idle there, and the cuts above moved that point
+      between 4.88 and 5.16 dB wherever the twin moved by 0.5 % or less,
+      so it is left as it is. The loop model, given the floor's level and
+      the high band's restore, reads within 1.5 dB of the transistors at
+      every corner in both bands (ss_cold -1.42 dB, ff_cold -0.93 dB in
+      the high band). The quiet-rail current is 240.8 uA. Start-up, false
+      triggers and the low band's step hold, and the high band's step
+      gives 13 late firings at ss_cold, as before. The joining gates at ss
+      land later against the switched rail's lowest point (1.09 to 1.12 ns
+      at ss_hot, 1.34 to 1.60 ns at ss_cold, against 0.81 and 0.83 ns
+      before), because the stronger restore lifts the rail before S joins.
+
+      The saved nodes of the high band at tt (pair 0's fl, a, the sink's
+      gate x and vin) show the floor at work. At 1.62 V, 125 C, fl stays
+      between 15 and 80 mV, a restores to about 0.29 V before each S and
+      the pairs fire on all of the last 10 periods. At 1.98 V, -40 C, fl
+      sits at 0.29 to 0.35 V, a restores to 0.44 to 0.46 V and the pairs
+      again fire on every period, where the circuit before the floor fired
+      on 7 of 10. x stays between 0.70 and 1.09 V, so the follower never
+      leaves its loop. Mismatch was not run on the floor.
+
+   The high band holds every tt and ff crossing with the restore floor
+   of attempt 8. A pair's kick scales with the supply, and the loop's
+   cliff leaves a window of about 6 % in restore strength, so the restore
+   must hold its kick over the supply. The floor does that by taking a to
+   the supply less about 1.6 V, and the high band's two extra restore
+   steps cover the low supply, where the floor sits at vss. The margins
+   are thin (6.07 and 6.08 dB at 1.62 V, 125 C on ff and tt), mismatch
+   was not run, and ss_hot still misses (5.67 dB). The plan's
+   second-pair floor, which would widen the window, is not built.
 
    In the low band the one pair fires on every other period at 1.8 V,
    27 C, and the crossings keep that pattern. At 1.62 V, 125 C on tt, V_SW

@@ -620,8 +620,8 @@ pp high whatever ph does, and S still waits for pp.
      - Not budgeted yet.
      - ``suppression`` over mismatch samples: not run for this change.
 
-Seventh review, a restore that holds over the supply (not built)
-----------------------------------------------------------------
+Seventh review, a restore that holds over the supply (floor built)
+------------------------------------------------------------------
 
 An independent reviewer read the specification, the plan and a proposed
 current limiter under each P switch, and worked its cases by hand. A second
@@ -640,5 +640,5 @@ independent reviewer did the same for a proposed restore floor on plate a.
      - Limiters leave saturation at 1.62 V. An I·R floor misses 0.1 V
        over process, and H closing from it steps the rail.
      - serious
-     - Not built. Each cut lost a crossing.
+     - Floor built, its level tapped by restore code.
      - doc/design_notes.rst, Loop across the supply and temperature range.

@@ -142,6 +142,31 @@ print mim_f
     return printed(trim_table.run_deck(workdir, "mim", text), "mim_f")
 
 
+def floor_level(header, netlist, workdir, supply, temp, rtrim):
+    """The restore floor's level below the supply, in volts, from the bias, the floor and one sink at DC."""
+    text = f"""caulkrail floor level
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+.temp {temp}
+Vdd vdd 0 {supply}
+Iref vdd ibias 10u
+Rioff vdd ioff 10k
+Vrtrim0 rtrim0 0 {supply * (rtrim % 2)}
+Vband band 0 {supply}
+Vhn hn 0 0
+Xbias vdd 0 ibias vbp vbn ioff caulkrail_bias
+Xfloor vdd 0 vbn rtrim0 vin vbpf caulkrail_floor
+Xsink vdd 0 fl vin vbpf band hn caulkrail_sink
+.control
+op
+let floor_level = {supply} - v(fl)
+print floor_level
+.endc
+.end
+"""
+    return printed(trim_table.run_deck(workdir, "floor", text), "floor_level")
+
+
 def switch_figures(header, netlist, workdir):
     """TG_m at common modes 0, vdd/4 and vdd/2, in ohms."""
     log = trim_table.run_deck(workdir, "tg_sweep", bench_deck(ROOT / "benches" / "tg_sweep.sp", header, netlist))
@@ -168,9 +193,15 @@ def block_figures(env):
 
     cap = capacitance(header, netlist, workdir / "mim")
     join = switch_figures(header, netlist, workdir / "switch")
-    taus = restore.run_codes(header, netlist, workdir / "restore", codes=[rtrim], temp=temp, vdd=supply)[rtrim]
     # each side of the pair restores through its own P path: tau = R_P (C + plate load)
-    restore_ohm = 1e-9 * sum(taus) / 2 / (cap + 1e-12)
+    restore_ohm = {}
+    for band in BANDS:
+        taus = restore.run_codes(header, netlist, workdir / "restore", codes=[rtrim], temp=temp, vdd=supply,
+                                 band=band)[rtrim]
+        restore_ohm[band] = 1e-9 * sum(taus) / 2 / (cap + 1e-12)
+    # the high band restores a to the floor, which sits at 0 V where its level passes the supply
+    level = floor_level(header, netlist, workdir / "floor", supply, temp, rtrim)
+    print(f"  floor level {level:.3f} V below the supply", flush=True)
     thresholds = {}
     detector_bench = vsw.Bench(header, netlist, workdir / "vsw")
     for band in BANDS:
@@ -180,7 +211,9 @@ def block_figures(env):
     figures = {}
     for band in BANDS:
         base = dict(circuit.TYPICAL[band], supply=supply, capacitance=cap, threshold=thresholds[band],
-                    join=join, restore=restore_ohm, hold_delay=HOLD_DELAY)
+                    join=join, restore=restore_ohm[band], hold_delay=HOLD_DELAY)
+        if band == 1:
+            base["floor"] = max(0.0, supply - level)
         error = chain.run_codes(header, netlist, workdir / f"chain_{BANDS[band]}", band, trim,
                                 amplitude_mv=CHAIN_AMPLITUDE_MV[band], codes=[dtrim],
                                 temp=temp, vdd=supply)[dtrim] * 1e-9
@@ -239,7 +272,7 @@ def main():
             f = figures[band]
             print(f"  {name} band: V_SW {f['threshold'] * 1e3:.1f} mV, chain {f['chain'] * 1e9:.3f} ns, "
                   f"TG_m {f['join'][0]:.1f}/{f['join'][1]:.1f}/{f['join'][2]:.1f} ohm, "
-                  f"restore {f['restore']:.1f} ohm, MIM {f['capacitance'] * 1e12:.2f} pF", flush=True)
+                  f"restore {f['restore']:.1f} ohm, floor {f.get('floor', 0.0) * 1e3:.0f} mV, MIM {f['capacitance'] * 1e12:.2f} pF", flush=True)
         results = {}
         for band, name in BANDS.items():
             model_db = model_suppression(band, figures[band])

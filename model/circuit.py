@@ -14,6 +14,11 @@ simulator). Each key, its unit and the block run that gives it:
     join          ohm  TG_m at a common mode of 0, vdd/4 and vdd/2 (tg_sweep)
     restore       ohm  the soft restore at the corner's restore code (restore)
     hold_delay    s    last firing to H (driver)
+
+and, where the band restores to a floor (the high band), one more:
+
+    floor         V    the restore floor above ground, the supply less the
+                       floor's level and never below 0 (floor)
 """
 
 import sys
@@ -83,7 +88,7 @@ def loop(band, figures, enabled=None):
                         chain_rise=figures["chain"], chain_fall=figures["chain"],
                         hold_delay=figures["hold_delay"])
     switch = Switch(join_table=join_table(*figures["join"]), restore_resistance=figures["restore"],
-                    restore_saturation=1.0)
+                    restore_saturation=1.0, restore_floor=figures.get("floor", 0.0))
     pairs = Pairs(capacitance=figures["capacitance"], enabled=ENABLED[band] if enabled is None else enabled)
     return Loop(rail=Rail.band(band, figures["supply"]), pairs=pairs, switch=switch, detector=detector)
 

@@ -36,13 +36,16 @@ class Switch:
 
     join_table gives TG_m's conductance against the common-mode voltage of a
     and b, as a fraction of the supply; without it join_resistance stands.
-    Each restore device passes at most restore_saturation.
+    Each restore device passes at most restore_saturation. While a pair fires,
+    its a plate restores to restore_floor instead of the ground rail; once H
+    holds the pair, the floor is back at ground.
     """
     join_resistance: float = 6.0
     join_table: tuple = ()
     restore_resistance: float = 50.0
     restore_saturation: float = 8e-3
     hold_resistance: float = 5.0
+    restore_floor: float = 0.0
 
     def join_conductance(self, common_mode, supply):
         if not self.join_table:
@@ -204,10 +207,11 @@ def simulate(loop, duration, step=10e-12, passive=False, load_start=0.0, load=No
                 i = switch.join_conductance(0.5 * (v[a] + v[b]), supply) * (v[a] - v[b])
                 out[a] += i
                 out[b] -= i
+            floor = 0.0 if hold else switch.restore_floor
             for on, resistance, limit in ((restore, switch.restore_resistance, switch.restore_saturation),
                                           (hold, switch.hold_resistance, math.inf)):
                 if on:
-                    ia = min(v[a] / resistance, limit)
+                    ia = min((v[a] - floor) / resistance, limit)
                     ib = min((v[0] - v[b]) / resistance, limit)
                     out[a] += ia
                     out[b] -= ib

@@ -58,3 +58,22 @@ def test_switched_and_passive_agree_with_fire_held_off():
     db, switched, _ = loop.suppression(model, 200e-9)
     assert switched.fires == []
     assert db == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_restore_floor_leaves_held_pairs_on_ground():
+    # H holds a pair to ground whatever the floor, so the held-passive ring is unchanged
+    plain = loop.Loop(rail=loop.Rail.band(1))
+    floored = loop.Loop(rail=loop.Rail.band(1), switch=loop.Switch(restore_floor=0.3))
+    held = loop.simulate(plain, 120e-9, passive=True, load_start=20e-9)
+    held_floored = loop.simulate(floored, 120e-9, passive=True, load_start=20e-9)
+    assert np.array_equal(held.rail, held_floored.rail)
+
+
+def test_a_restore_floor_changes_the_firing_loop():
+    # a firing pair restores a to the floor, so its next dump is smaller and the rail differs
+    plain = loop.Loop(rail=loop.Rail.band(1))
+    floored = loop.Loop(rail=loop.Rail.band(1), switch=loop.Switch(restore_floor=0.3))
+    switched = loop.simulate(plain, 120e-9, load_start=20e-9)
+    switched_floored = loop.simulate(floored, 120e-9, load_start=20e-9)
+    assert switched.fires
+    assert not np.allclose(switched.rail, switched_floored.rail)

@@ -7,7 +7,7 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
                   │                                                  │  3 pairs   │
             ┌─────┴──────┐ det ┌───────┐ fire ┌───────────┐ P,H,S ┌──┴──────┐  C1 │
             │ detector   ├────►│ delay ├─────►│ driver ×3 ├──────►│switch×3 ├──┤  │ a
-            │ level AND  │     │ line  │      │ en latch, │       │ a-vss   │     │
+            │ level AND  │     │ line  │      │ en latch, │       │ a-floor │     │
             │ phase, trim│     │ dtrim │      │ non-      │       │ b-vdd   │  C2 │ b
             └──▲──▲──────┘     └───▲───┘      │ overlap   │       │ a-b     ├──┤  │
           trim │  │ ioff     ┌─────┴─┐ vbp,vbn└──▲────────┘       └──▲──────┘   vss
@@ -17,45 +17,45 @@ caulkrail is a switched-decoupling-capacitor resonance damper for a processor di
 
 ## Results at every corner
 
-Every figure below comes from one sign-off run of `signoff/caulkrail.toml` (the clean-clone CI run described under Run time, on the committed netlists), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin. These figures use the detector's schematic. With the drawn detector extracted, as the specification requires, the high band misses 6 dB at tt as well, the joining gates land more than 0.8 ns after the trough at tt, and after the load step the loop keeps oscillating at tt, ss_cold and ff_cold (`signoff/pending`, `layout`).
+Every figure below comes from one sign-off run of `signoff/caulkrail.toml` on the committed netlists (a `signoff run` in the working tree, not the clean-clone CI run described under Run time), simulated in ngspice, on the bias, delay line and drivers as extracted from their layouts and on the schematic of the detector (junction areas), the restore floor and its sinks, the switches and the MIM array (outside the core, with the top level's estimated wiring). Each process corner uses the V_SW, delay and restore codes that the trim procedures select for it. The model rows compare the loop model, fed with block figures simulated at the same corner, with the suppression deck run in the same command. `doc/datasheet.md` prints every row with its limit and margin. These figures use the detector's schematic. With the drawn detector extracted, as the specification requires, the circuit before the restore floor missed 6 dB in the high band at tt as well, its joining gates landed more than 0.8 ns after the trough at tt, and after the load step its loop kept oscillating at tt, ss_cold and ff_cold (`signoff/pending`, `layout`). The drawn detector has not been run with the floor.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 8.01 dB | **4.31 dB** | **5.43 dB** | 9.93 dB |
-| Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 6.08 dB | 6.42 dB | 7.11 dB | 7.53 dB |
-| Trimmed V_SW over supply, temperature and both bands, nominal | 18 to 42 mV | 29.5 to 36.3 mV | 27.5 to 35.1 mV | 27.5 to 35.1 mV | 28.7 to 34.3 mV |
+| Suppression, high band (1.5 nH, 100 MHz, en = 011) | 6 dB or more | 7.87 dB | **5.67 dB** | 6.96 dB | 9.22 dB |
+| Suppression, low band (9 nH, 40.8 MHz, en = 001) | 6 dB or more | 6.04 dB | 6.36 dB | 7.06 dB | 7.49 dB |
+| Trimmed V_SW over supply, temperature and both bands, nominal | 18 to 42 mV | 29.1 to 35.9 mV | 27.5 to 35.1 mV | 27.5 to 35.1 mV | 28.3 to 34.3 mV |
 | The same, mean and 3 sigma of 16 mismatch samples (tt) | 18 to 42 mV | 25.0 to 40.6 mV | | | |
 | Untrimmed V_SW at the middle code, 27 C, 1.8 V (reported) | | 27.9 mV nominal, 23.8 mV at 3 sigma of 16 samples | | | |
-| Charge boost at 50 mV | 5 or more | 8.57 | 7.69 | 7.56 | 9.30 |
-| Joining gates against the trough, first and settled firings | within 0.8 ns | -0.14 to +0.18 ns | **+0.60 to +0.81 ns** | **+0.50 to +0.83 ns** | -0.54 to +0.12 ns |
+| Charge boost at 50 mV | 5 or more | 8.55 | 7.67 | 7.54 | 9.28 |
+| Joining gates against the trough, first and settled firings | within 0.8 ns | -0.13 to +0.19 ns | **+0.60 to +1.12 ns** | **+0.50 to +1.60 ns** | -0.54 to +0.13 ns |
 | False triggers, 1 GHz 60 mV sine, high and low band | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Quiescent current, reference included | 400 uA or less | 221 uA | | | |
+| Quiescent current, reference included | 400 uA or less | 241 uA | | | |
 | Phase margin of the first stage | 60 degrees or more | 98 deg | 104 deg | 96 deg | 97 deg |
 | Late firings after a 60 mA step, high band | none | 0 | 0 | **13** | 0 |
 | Late firings after the step, low band, selected code and code 0 | none | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | Late firings after the step, high band, trim code 0 | none | **15** | | | **18** |
-| Start-up after a 1 us supply ramp | 2000 ns or less | 57 ns | 78 ns | 74 ns | 39 ns |
-| Model less transistors, high band | within 1.5 dB | -0.16 dB | +0.81 dB | -0.04 dB | **-2.10 dB** |
-| Model less transistors, low band | within 1.5 dB | +0.82 dB | +0.16 dB | -0.22 dB | +0.52 dB |
-| en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | **1** and 0 ns | | | |
-| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV (before P on phase) | 123 ns; 0.04, 0.62 mV | 131 ns; 0.02, 0.21 mV (before P on phase) | 150 ns; 0.01, 0.23 mV (before P on phase) |
+| Start-up after a 1 us supply ramp | 2000 ns or less | 56 ns | 76 ns | 76 ns | 39 ns |
+| Model less transistors, high band | within 1.5 dB | +0.06 dB | -0.29 dB | -1.42 dB | -0.93 dB |
+| Model less transistors, low band | within 1.5 dB | +0.83 dB | +0.21 dB | -0.18 dB | +0.56 dB |
+| en written from 011 to 001 at ten phases of the firing period: S pulses cut, S overlapping P or H | none | 0 and 0 ns | | | |
+| Setting change through the logic's sequence, four changes: first wait's margin, threshold and bias shifts when en returns (`reconfig`) | 10 ns or more; 1.7 mV, 5 mV | 137 ns; 0.03, 0.40 mV (before P on phase) | 123 ns; 0.06, 0.63 mV | 131 ns; 0.02, 0.21 mV (before P on phase) | 150 ns; 0.01, 0.23 mV (before P on phase) |
 | en stepped from 800 ps before to 300 ps after fire's edge, falling and rising: S pulses cut, S overlapping P or H (`en_latch`) | none | **11 and 6; 0.235 and 0 ns** (before P on phase) | **18 and 13; 0.55 and 0.035 ns** | **16 and 12; 0.205 and 0 ns** (before P on phase) | **8 and 3; 0.13 and 0.01 ns** (before P on phase) |
 | Control logic: bench failures, unknown outputs after reset (Icarus) | none | 0 and 0 | | | |
 | Control logic flow on sky130hd: routing and antenna violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | none, 0 ns or more | 0, +0.893 ns, +0.146 ns | | | |
 
-The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the netlists before P was put on the ring's phase, and were not run again; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. Figures in bold miss the specification or a row of the project's own. Each driver now holds its pair's restore P off while the detector's phase copy of the ring is below its mean, in the high band: that ended ss_hot's 126 MHz oscillation after the load step and raised the high band at every corner, but the slow corners are still short of 6 dB, since S lasts about 3 ns there, and ss_cold still rings after the step with the band gate's slower ph. The changes tried there and their figures are in `doc/design_notes.rst` (Slow corners in the high band, Restore on the ring's phase). The loop model still restores from the end of S, and reads 2.1 dB low at ff_cold in the high band. These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
+The `reconfig` and `en_latch` figures at tt, ss_cold and ff_cold come from `signoff sim` runs of the netlists before P was put on the ring's phase and before the restore floor, and were not run again; CI runs those two benches at ss_hot only, their worst corner, to stay within its time. The ss_hot `en_latch` figures with en falling come from `signoff sim signoff/caulkrail.toml en_latch --corner ss_hot --at en_rise=0` on the same netlists, since that run of the sign-off was stopped for memory while two other simulations ran beside it; `make test` now runs at most six simulations at once. Figures in bold miss the specification or a row of the project's own. Each driver holds its pair's restore P off while the detector's phase copy of the ring is below its mean, in the high band, and in the high band P takes plate a to a floor at the supply less about 1.6 V and restores two trim steps stronger. ss_hot is still short of 6 dB in the high band, ss_cold still rings after the step with the band gate's slower ph, and at ss the stronger restore lifts the rail before the joining gates, so they land late against its lowest point. The changes tried there and their figures are in `doc/design_notes.rst` (Slow corners in the high band, Restore on the ring's phase, Loop across the supply and temperature range). These rows, the detector's extraction in the whole-circuit benches and every part not built yet are listed with their figures in `signoff/pending`, which CI prints.
 
-The codes are trimmed once at 27 C and 1.8 V, and the suppression rows also run at the other crossings of the supply and temperature ranges on the tt and ff processes, each with the passives of its process's corner (`suppression_high_tt_hot_low_supply` and the rows after it). The loop keeps 6 dB in 6 of those 14 cases. Its window in restore strength is about one restore code wide, while a pair's kick scales with vdd and the code that the loop wants moves from 3 at 1.62 V, 125 C to 0 at 1.98 V, -40 C on tt, so no code trimmed once holds the whole range (`doc/design_notes.rst`, Loop across the supply and temperature range). The figures are from the same sign-off run.
+The codes are trimmed once at 27 C and 1.8 V, and the suppression rows also run at the other crossings of the supply and temperature ranges on the tt and ff processes, each with the passives of its process's corner (`suppression_high_tt_hot_low_supply` and the rows after it). The loop keeps 6 dB in 10 of those 14 cases, every one of the high band. A pair's kick scales with vdd, and the loop's window in restore strength is about 6 %, so in the high band the restore takes plate a to a floor at the supply less about 1.6 V, which holds the kick over the supply (`doc/design_notes.rst`, Loop across the supply and temperature range). The low band, where the floor is at vss, still misses at the low supply and at ff, 1.98 V, 125 C. The figures are from the same sign-off run.
 
 | Process | Supply | Temperature | High band | Low band |
 |---|---|---|---|---|
-| tt | 1.62 V | 125 C | **4.59 dB** | **5.60 dB** |
-| tt | 1.98 V | -40 C | **4.24 dB** | 6.44 dB |
-| tt | 1.62 V | -40 C | **5.83 dB** | **5.88 dB** |
-| tt | 1.98 V | 125 C | 8.23 dB | 6.81 dB |
-| ff | 1.62 V | 125 C | **4.82 dB** | **5.37 dB** |
-| ff | 1.62 V | -40 C | 6.22 dB | 6.27 dB |
-| ff | 1.98 V | 125 C | 7.97 dB | **5.21 dB** |
+| tt | 1.62 V | 125 C | 6.08 dB | **5.55 dB** |
+| tt | 1.98 V | -40 C | 7.59 dB | 6.39 dB |
+| tt | 1.62 V | -40 C | 6.53 dB | **5.85 dB** |
+| tt | 1.98 V | 125 C | 7.47 dB | 6.77 dB |
+| ff | 1.62 V | 125 C | 6.07 dB | **5.32 dB** |
+| ff | 1.62 V | -40 C | 8.33 dB | 6.25 dB |
+| ff | 1.98 V | 125 C | 7.47 dB | **5.05 dB** |
 
 `make model` also runs studies too long for CI on the loop model at tt (`build/model/studies.txt`, from `model/studies.py`). The largest load that keeps 6 dB is 39.5 mA with two pairs in the high band and 16.7 mA with one pair in the low band, against 27.8 and 5.7 mA from the dump equation of `model/charge.py` alone. Loads from 0.1 to 1.5 times the specification's never ring the rail harder than passive, and a network resonant from 0.8 to 1.2 times the band centre keeps 3.9 dB or more (high band) and 6.2 dB or more (low band). One result misses, and stands in `signoff/pending`: with the load moved off the band's own resonance, the damper rings the rail harder than passive decap. On transistors at tt (the suppression deck with its `detune` parameter) that happens at 0.85 and 1.20 times the resonance in the low band (-1.83 and -1.78 dB) and at 1.20 times in the high band (-2.34 dB); the model finds the low band's misses within 0.8 dB, reads -3.61 dB at 0.80 times where the transistors never fire, and misses the high band's. A 250 MHz clock gated on 2 cycles in 5 gets only 0.1 dB of suppression in the high band. The false-trigger rate estimated from the detector's `.noise` (Rice's formula on the level path alone) is below 10^-3900 per second, an estimate and not a simulation.
 
@@ -67,7 +67,7 @@ The plots are the die rail of `make bench` at tt, switched against the same deca
 
 ## Layout
 
-The four core blocks are drawn with gdstk by one script each in `layout/`, and each passes Magic and KLayout DRC, netgen LVS and C-only extraction in a configuration of its own (`signoff/caulkrail_bias.toml`, `caulkrail_delay.toml`, `caulkrail_driver.toml`, `caulkrail_detector.toml`), with one row on that block alone. The switches and the MIM array stay outside the core with the top level's estimated wiring.
+The four core blocks are drawn with gdstk by one script each in `layout/`, and each passes Magic and KLayout DRC, netgen LVS and C-only extraction in a configuration of its own (`signoff/caulkrail_bias.toml`, `caulkrail_delay.toml`, `caulkrail_driver.toml`, `caulkrail_detector.toml`), with one row on that block alone. The switches and the MIM array stay outside the core with the top level's estimated wiring. The restore floor's level (`caulkrail_floor`) and the three floor sinks (`caulkrail_sink`, beside the switches) are not drawn yet and are simulated on their schematics.
 
 | Block | Size | Wiring capacitance | Own row | Result |
 |---|---|---|---|---|

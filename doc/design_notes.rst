@@ -1299,6 +1299,15 @@ Loop across the supply and temperature range (not met)
       on 7 of 10. x stays between 0.70 and 1.09 V, so the follower never
       leaves its loop. Mismatch was not run on the floor.
 
+      The first sign-off run of these netlists lost its en_latch run at
+      ss_hot with en falling. The kernel's out-of-memory killer stopped it,
+      because each en_latch run holds about 8.3 GB while its 65 copies are
+      set up. Two of them ran beside six whole-circuit runs of about
+      1.06 GB each and two more simulations. Fix: ``make test`` runs
+      ``signoff run -j 6``, which leaves about 3 GB free while both
+      en_latch runs overlap. The run was repeated alone with ``signoff
+      sim`` (18 cut pulses, 0.55 ns overlap, as before the floor).
+
    The high band holds every tt and ff crossing with the restore floor
    of attempt 8. A pair's kick scales with the supply, and the loop's
    cliff leaves a window of about 6 % in restore strength, so the restore
